@@ -27,7 +27,7 @@ heron-wake is a passive 900 MHz wake-up and power-good hard macro in IHP SG13G2 
 | heron_wake | spice/heron_wake.spice | rf_p rf_n vrail vss vref trim3 trim2 trim1 trim0 hold pgood data rst_n start clk |
 | trim_sar | rtl/trim_sar.sv | clk rst_n start above fuse[3:0] trim[3:0] hold code[3:0] done |
 
-The rectifier, limiter, power_good and demodulator schematics are typed out by the scripts beside them (xschem/*_sch.py, with the shared writer xschem/sheet.py). The schematic says so in its first text line, and changes are made in the script. bias.sch is drawn by hand. In the benches, trim_sar runs in ngspice's d_cosim (Icarus for the whole circuit, Verilator for the trim bench's two analyses), and its outputs reach the analog blocks through the kit's buffers on vrail.
+Every leaf schematic is its own source and carries the reason for each size beside the device. The power-good string is drawn as single rhigh instances between taps, each as long as the units it stands for. In the benches, trim_sar runs in ngspice's d_cosim (Icarus for the whole circuit, Verilator for the trim bench's two analyses), and its outputs reach the analog blocks through the kit's buffers on vrail.
 
 ## Results
 
