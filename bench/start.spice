@@ -17,8 +17,9 @@ vam_pg ib_pg_out ib_pg 0
 xpg vrail 0 vref ib_pg vrail 0 0 0 0 pgood power_good
 
 * LOADS
-* ib_demod goes into a diode like the demodulator's.
-xdemod_load ib_demod ib_demod 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+* The demodulator is ib_demod's own load, with no carrier at its grounded RF pins.
+xdemod 0 0 vrail 0 ib_demod data demodulator
+xdata_load data_bar data vrail 0 sg13g2_inv_1
 xpgood_load pgood_bar pgood vrail 0 sg13g2_inv_1
 
 .tran {ramp_us*2n + 20n} {ramp_us*1u + settle_us*1u}

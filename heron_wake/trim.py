@@ -55,17 +55,27 @@ vref_source vref_source 0 {{vref}}
 rref vref_source vref 10k
 
 * BLOCKS
-* ib_demod goes into a diode like the demodulator's, so that the bias sees its own load.
+* The demodulator is ib_demod's own load; the tester has no carrier, so its RF pins are grounded.
 xbias vrail 0 ib_pg ib_demod bias
-xdemod_load ib_demod ib_demod 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+xdemod 0 0 vrail 0 ib_demod data demodulator
+xdata_load data_bar data vrail 0 sg13g2_inv_1
 xpg vrail 0 vref ib_pg trim3 trim2 trim1 trim0 hold pgood power_good
 xlogic vrail 0 clk rst_n start pgood fuse3 fuse2 fuse1 fuse0 trim3 trim2 trim1 trim0 hold code3 code2 code1 code0 done trim_logic
 
+* TEST PINS
+* The macro's long-channel pull-downs, as in heron_wake, with the tester's drivers behind 1 kOhm.
+xpull_rst_n rst_n vrail 0 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+xpull_start start vrail 0 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+xpull_clk clk vrail 0 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+rclk clk_drive clk 1k
+rrst_n rst_n_drive rst_n 1k
+rstart start_drive start 1k
+
 * TESTER
-* The clock reaches only the logic's input bridge, so a sine serves and sets no breakpoints.
-vclk clk 0 sin({half} {half} 1meg 2u)
-vrst_n rst_n 0 pwl(0 0 3u 0 3.02u {search_rail})
-vstart start 0 pwl(0 0 5u 0 5.02u {search_rail} 7u {search_rail} 7.02u 0)
+* 1 MHz clock with 10 ns edges during the search alone, at the forced rail's level.
+vclk clk_drive 0 pwl({clock})
+vrst_n rst_n_drive 0 pwl(0 0 3u 0 3.02u {search_rail})
+vstart start_drive 0 pwl(0 0 5u 0 5.02u {search_rail} 7u {search_rail} 7.02u 0)
 vfuse3 fuse3 0 pwl(0 0 1 0)
 vfuse2 fuse2 0 pwl(0 0 1 0)
 vfuse1 fuse1 0 pwl(0 0 1 0)
@@ -92,7 +102,7 @@ let level1 = {fuse_level} * (v(code1)[last] gt half)
 let level0 = {fuse_level} * (v(code0)[last] gt half)
 
 * TRIMMED
-alter @vclk[sin] = [ 0 0 1meg ]
+alter @vclk[pwl] = [ 0 0 1 0 ]
 alter @vrst_n[pwl] = [ 0 0 1 0 ]
 {trimmed}
 * UNTRIMMED
@@ -257,8 +267,16 @@ def logic_deck(library):
     return re.sub(model, f'.model trim_sar_cosim d_cosim simulation="{library}"', text)
 
 
+def clock(level, start_us=2, stop_us=SEARCH_US, edge_us=0.01):
+    """PWL points of the tester's 1 MHz clock from start_us until stop_us, low before and after."""
+    points = [(0, 0)]
+    for period in range(start_us, stop_us - 1):
+        points += [(period, 0), (period + edge_us, level), (period + 0.5, level), (period + 0.5 + edge_us, 0)]
+    return pwl(points)
+
+
 def pwl(points):
-    return " ".join(f"{time}u {volts}" for time, volts in points)
+    return " ".join(f"{time:g}u {volts:g}" for time, volts in points)
 
 
 def fuses(code):
@@ -289,7 +307,7 @@ def write_deck(folder, header, netlist, temp, checks=False):
             extra += f"\n* CODE {code:04b} AT {at:g} C\n" + analysis(f"code{code}", fuses(code), RAIL_WIDE, at)
     deck = DECK.format(
         header=header, netlist=netlist, stdcells=Path(os.environ["PDK_ROOT"]) / STDCELLS, search_rail=SEARCH_RAIL,
-        half=SEARCH_RAIL / 2, search_temp=SEARCH_TEMP, search_us=SEARCH_US, fuse_level=FUSE_LEVEL,
+        clock=clock(SEARCH_RAIL), search_temp=SEARCH_TEMP, search_us=SEARCH_US, fuse_level=FUSE_LEVEL,
         search_vectors=" ".join(f"v({name})" for name in SEARCH_COLUMNS),
         trimmed=analysis("trimmed", carried, RAIL_TRIMMED, temp),
         untrimmed=analysis("untrimmed", fuses(NOMINAL_CODE), RAIL_UNTRIMMED, temp), checks=extra)

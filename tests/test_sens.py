@@ -132,6 +132,13 @@ def test_a_level_far_from_settling_fails():
         figures(levels)
 
 
+def test_a_carry_of_30_mv_is_taken_and_one_of_50_mv_fails():
+    found = figures(table([-15, -14], [0.9, 1.1], step=0.03))
+    assert found["settle_mv"] == pytest.approx(30.0, rel=1e-6)
+    with pytest.raises(WaveformError, match="far from settling"):
+        figures(table([-15, -14], [0.9, 1.1], step=0.05))
+
+
 def test_garbled_and_missing_files_fail():
     with pytest.raises(WaveformError):
         read_columns(CASES / "garbled.txt", COLUMNS)

@@ -1,10 +1,11 @@
+import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import math
-
+from heron_wake import trim
 from heron_wake.trim import Missed, TrimError, check_figures, measure, read_code, threshold
 from heron_wake.waveform import WaveformError
 
@@ -162,3 +163,76 @@ def test_checks_carried_code_that_never_rises_is_a_miss(tmp_path):
     assert len(misses) == 1 and "carried25" in misses[0]
     assert math.isnan(found["rise_25c_v"]) and math.isnan(found["below_target_mv"])
     assert found["step_mv"] == pytest.approx(10.0)
+
+
+# DECK
+
+def written_deck(tmp_path, monkeypatch, temp, checks=False):
+    library = tmp_path / "built.so"
+    library.write_text("")
+    monkeypatch.setattr(trim, "cosim_library", lambda folder: library)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    trim.write_deck(folder, "header.spice", "cells.spice", temp, checks)
+    return (folder / "trim.sp").read_text(), (folder / "trim_logic.spice").read_text()
+
+
+def analyses(deck):
+    """The temperature of each transient analysis, by the file that it writes."""
+    found, temp, running = {}, None, False
+    for line in deck.splitlines():
+        if match := re.match(r"option temp=(\S+)$", line):
+            temp = float(match.group(1))
+        elif line.startswith("tran "):
+            running = True
+        elif (match := re.match(r"wrdata (\w+)\.txt", line)) and running:
+            found[match.group(1)] = temp
+            running = False
+    return found
+
+
+@pytest.mark.parametrize("temp", [-40.0, 85.0])
+def test_search_runs_at_25_c_and_the_thresholds_at_the_run_temperature(tmp_path, monkeypatch, temp):
+    deck, _ = written_deck(tmp_path, monkeypatch, temp)
+    assert analyses(deck) == {"search": 25.0, "trimmed": temp, "untrimmed": temp}
+
+
+def test_checks_measure_the_carried_code_at_25_c_and_code_0_at_the_run_temperature(tmp_path, monkeypatch):
+    deck, _ = written_deck(tmp_path, monkeypatch, 85.0, checks=True)
+    assert analyses(deck) == {"search": 25.0, "trimmed": 85.0, "untrimmed": 85.0, "carried25": 25.0,
+                              "code0": 85.0, "code3": 25.0, "code13": 25.0}
+
+
+def test_search_code_reaches_the_fuse_of_its_own_bit(tmp_path, monkeypatch):
+    deck, _ = written_deck(tmp_path, monkeypatch, 25.0)
+    for bit in range(4):
+        assert re.search(rf"^let level{bit} = .*v\(code{bit}\)\[last\]", deck, re.M)
+        assert re.search(rf"^alter @vfuse{bit}\[pwl\] = .*\$&level{bit} \]$", deck, re.M)
+
+
+def test_forced_codes_set_the_fuses_msb_first():
+    def levels(code):
+        return [float(re.search(rf"@vfuse{bit}\[pwl\] = \[ .* (\S+) \]", trim.fuses(code)).group(1)) for bit in (3, 2, 1, 0)]
+    high = trim.FUSE_LEVEL
+    assert levels(13) == [high, high, 0, high]
+    assert levels(3) == [0, 0, high, high]
+
+
+def test_fuse_pins_meet_the_logic_in_order(tmp_path, monkeypatch):
+    deck, logic = written_deck(tmp_path, monkeypatch, 25.0)
+    ports = re.search(r"^\.subckt trim_logic (.*)$", logic, re.M).group(1).split()
+    nodes = re.search(r"^xlogic (.*) trim_logic$", deck, re.M).group(1).split()
+    assert len(ports) == len(nodes)
+    wiring = dict(zip(ports, nodes))
+    assert [wiring[f"fuse{bit}"] for bit in (3, 2, 1, 0)] == ["fuse3", "fuse2", "fuse1", "fuse0"]
+    assert [wiring[name] for name in ("clk", "rst_n", "start", "above")] == ["clk", "rst_n", "start", "pgood"]
+
+
+def test_the_clock_runs_only_through_the_search():
+    points = [float(value.rstrip("u")) for value in trim.clock(0.95).split()]
+    times, levels = points[0::2], points[1::2]
+    assert np.all(np.diff(times) > 0)
+    rising = [times[index] for index in range(1, len(levels)) if levels[index] > levels[index - 1]]
+    assert rising[0] == pytest.approx(2.01) and rising[1] - rising[0] == pytest.approx(1.0)
+    assert times[-1] < trim.SEARCH_US and levels[-1] == 0
