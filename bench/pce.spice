@@ -48,11 +48,15 @@ chold hold 0 10p
 
 .include board.spice
 
+* Trapezoidal steps of 40 ps take 0.6 of the CPU time of gear at 20 ps. At tt they gave a peak PCE 0.18 points
+* higher and a range 0.02 dB shorter than gear at 20 ps.
+.option method=trap
+
 .control
 set num_threads=1
 save v(vrail) v(rf_p) v(rf_n) i(vpin_p) i(vpin_n) i(vam_rect) i(vam_limiter_sense) i(vam_limiter_rail)
 + i(vam_blocks) i(vam_load) i(vam_hold)
-tran 20p 12.6u 0 20p
+tran 40p 12.6u 0 40p
 let pin = (v(rf_p) - v(rf_n))*(i(vpin_p) - i(vpin_n))/2
 let limiter = i(vam_limiter_sense) + i(vam_limiter_rail)
 

@@ -10,12 +10,14 @@ from .waveform import WaveformError, report
 QUANTITIES = ("rail", "hold", "pin", "rect", "load", "blocks", "limiter")
 COLUMNS = tuple(name for quantity in QUANTITIES for name in (f"{quantity}_early", quantity))
 SHARE = 0.8             # of the peak, for the range
+# The 1 dB levels are held 0.7 us and carried up to 43 mV at tt; a level further from settling is not trusted.
+REACH_V = 0.1
 
 
 def steps(table):
     """Each level carried to its settled rail: pin power in dBm, both efficiencies and the rail's currents."""
     power = table["time"]
-    rail, reach = settle(power, table["rail_early"], table["rail"], table["hold_early"], table["hold"])
+    rail, reach = settle(power, table["rail_early"], table["rail"], table["hold_early"], table["hold"], REACH_V)
     settled = {name: extrapolate(table[f"{name}_early"], table[name], reach) for name in ("pin", "blocks", "limiter")}
     # The load is a resistor, and once settled the rectifier feeds exactly the rail's three loads.
     settled["load"] = table["load"] * rail / table["rail"]

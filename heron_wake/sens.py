@@ -11,11 +11,11 @@ COLUMNS = ("rail_early", "rail", "hold_early", "hold", "pin_early", "pin", "vsin
 TARGET_V = 1.0
 CARRIER_HZ = 900e6
 STILL_V = 0.5e-3        # a rail that moved less than this between the windows counts as settled
-REACH_V = 0.04          # twice the longest carry of the sign-off runs (23 mV); further is not trusted
+REACH_V = 0.04          # V, twice the longest carry of the sign-off runs (23 mV); further is not trusted
 REACH_STEPS = 4         # other quantities are carried at most this many window steps
 
 
-def settle(power, rail_early, rail_late, hold_early, hold_late):
+def settle(power, rail_early, rail_late, hold_early, hold_late, reach_v=REACH_V):
     """Where each level's rail would settle, and how far past the late window that lies in units of the step
     between the windows (zero where the level's own windows give no line to follow).
 
@@ -37,7 +37,7 @@ def settle(power, rail_early, rail_late, hold_early, hold_late):
     slopes_own = slopes.copy()
     slopes[np.isnan(slopes)] = np.median(slopes[~np.isnan(slopes)])
     settled = rail_late - hold_late / slopes
-    far = np.abs(settled - rail_late) > REACH_V
+    far = np.abs(settled - rail_late) > reach_v
     if np.any(far):
         raise WaveformError(f"the rail at {power[np.argmax(far)]:g} dBm is still far from settling")
     own = ~np.isnan(slopes_own)

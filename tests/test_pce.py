@@ -94,3 +94,19 @@ def test_main_refuses_a_missing_folder_or_table():
         main([str(CASES / "absent")])
     with pytest.raises(SystemExit, match="pce.txt"):
         main([str(CASES)])
+
+
+def unsettled(carry_v):
+    """Levels whose late window sits carry_v below the settled rail, and twice that in the early one."""
+    levels = table([50, 70, 75, 60, 40])
+    levels["rail"] = levels["rail"] - carry_v
+    levels["rail_early"] = levels["rail_early"] - 2 * carry_v
+    levels["hold"] = np.full(5, carry_v * 1e-4)
+    levels["hold_early"] = np.full(5, 2 * carry_v * 1e-4)
+    return levels
+
+
+def test_a_carry_of_60_mv_is_taken_and_one_of_150_mv_fails():
+    assert steps(unsettled(0.06))["rail_v"] == pytest.approx(np.linspace(0.5, 1.25, 5))
+    with pytest.raises(WaveformError, match="far from settling"):
+        steps(unsettled(0.15))
