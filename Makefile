@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES = rectifier limiter bias power_good demodulator
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl wake checks test clean
+.PHONY: all build netlists rtl wake checks crossings test clean
 all: build wake
 build: netlists rtl
 
@@ -46,6 +46,13 @@ wake: build
 # The design review's own rows, in bench/review.toml, which CI does not run.
 checks: build
 	signoff sim bench/review.toml trimcheck limdc demod -j 8 --out build/review
+
+# CROSSINGS
+# Each block's shortest bench once at the corners beyond the sign-off's three, outside CI.
+CROSSING_BENCHES = start trim limdc stab clamp sens demod
+crossings: build
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ff_passive_wcs,ss_passive_bcs --samples 0 \
+	  -j 8 --out build/crossings
 
 # CHECKS
 test: build

@@ -35,6 +35,8 @@ Rectifier and limiter
 - **Board network left on the old core.** The rectifier change moved the pins' 1.0 V admittance from 53.8 kOhm to 64.8 kOhm (22.3 fF). The network was designed again for the most power into that load, 448 nH with a 45.9 fF board capacitor, although the old one lost only 0.04 dB.
 - **Limiter trips late on a slow ramp (not fixed).** The 20 nA Brokaw cell and its 17 MOhm tail take some 30 us to follow the rail, so the trip point rises by about 30 mV on a ramp of 1 mV/us. The clamp bench switches +5 dBm on within 20 ns, where the cell trips early instead, so no row sees it. A faster cell costs quiescent current, and it stands in the pending list.
 - **Step too coarse.** A 30 ps step lost 23 mV of rail. sens and pce use 20 ps steps, 7 mV from a 5 ps run.
+- **pce run too long.** Gear at 20 ps steps took 24 minutes a run at tt with three other runs on the machine (30 minutes in the sign-off run). pce now integrates with the trapezoidal method at 40 ps steps, which took 14.1 minutes in the same conditions. On the first cut's netlists at tt it gave a peak PCE of 73.83% against 73.65% and a range of 7.29 dB against 7.31 dB. In a 0.8 us run near a 1.3 V rail, against a 5 ps gear run, it came within 3.2 mV of rail and 0.9% of pin power, where gear at 20 ps came within 2.1 mV and 0.03%. sens keeps gear at 20 ps. Only tt was compared.
+- **Limiter lags a rising rail under a steady carrier (not fixed).** pce reads each 0.25 dB level 0.5 us after its step, while the limiter takes tens of microseconds to settle. In scratch runs at tt on the first cut's netlists, each level from -13.0 to -12.0 dBm was started from its settled rail in the pce run (1.18 to 1.22 V) with the limiter at its DC state for that rail, and held 6 us. The rail rose to 1.213 V at -13.0 dBm, 1.253 V at -12.75 dBm and 1.322 and 1.345 V at -12.25 and -12.0 dBm, while the limiter drew at most 0.96 uA, where its DC sweep gives about 2 mA at 1.30 V. The cell does not follow a rail that rises by tens of millivolts, so the upper 80% crossing of pce is set by the limiter's response rather than its static window, and the levels were not held long enough to give a settled range. It stands in the pending list.
 
 Demodulator
 -----------
