@@ -31,15 +31,15 @@ Every leaf schematic is its own source and carries the reason for each size besi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit dbdc79a in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout although their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit c81c911 in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout although their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sensitivity | at most -12 dBm | -14.39 | -14.52 | -14.17 | met on the schematic |
 | sensitivity_stretch | at most -14 dBm | -14.39 | -14.52 | -14.17 | met on the schematic (stretch) |
-| pce_peak | at least 45% | 73.6 | 74.4 | 67.6 | met on the schematic |
-| pce_range | at least 5 dB | 7.31 | 6.64 | 7.95 | met on the schematic |
-| pce_range_stretch | at least 8 dB | 7.31 | 6.64 | 7.95 | missed (stretch) |
+| pce_peak | at least 45% | 73.8 | 74.5 | 67.9 | met on the schematic |
+| pce_range | at least 5 dB | 7.29 | 6.69 | 7.94 | met on the schematic |
+| pce_range_stretch | at least 8 dB | 7.29 | 6.69 | 7.94 | missed (stretch) |
 | clamp | at most 1.32 V | 1.244 | 1.212 | 1.226 | met |
 | pg_threshold | 0.9215 to 0.9785 V | 0.9453 | 0.9449 | 0.9463 | met |
 | pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9413 to 0.9523 (tt, 20 samples each at -40 and 85 C) | | | met |
@@ -76,7 +76,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/heron_
 
 ## Benches
 
-Each run is single-threaded. The times below are wall times of each run in the `.ci/run` above, taken from its run folder's file times while eight runs shared the eight cores, so they stand close to CPU time. The plan's figure is its CPU time a run.
+Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit dbdc79a, the first full sign-off, taken from its run folder's file times while eight runs shared the eight cores, so they stand close to CPU time. The plan's figure is its CPU time a run.
 
 | Bench | Runs | Longest run | All runs | Plan, a run |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ Each run is single-threaded. The times below are wall times of each run in the `
 | stab | 6 | 0.5 s | 3 s | 10 s |
 | start | 12 | 7 s | 48 s | 1 min |
 
-The sign-off took 2,685 s for its benches and 8 s for the planted fault, about 236 CPU-minutes in all. The plan's times for pce and wake are off by two or more and those for sens and clamp by about 1.4 to 1.5. The whole run is bounded by the longest wake run, so CI takes some 45 minutes against the aim of 30.
+The sign-off took 2,685 s for its benches and 8 s for the planted fault, about 236 CPU-minutes in all. The plan's times for pce and wake are off by two or more and those for sens and clamp by about 1.4 to 1.5. The whole run is bounded by the longest wake run, so CI takes some 45 minutes against the aim of 30. pce has since moved to trapezoidal steps of 40 ps, which took 14.1 minutes at tt with three other runs on the machine. The `.ci/run` of c81c911 took 79 minutes wall, its spec check 4,704 s, while four to six other simulations shared the machine, so its times are not a measure of CI.
 
 ## Departures and open items
 
