@@ -51,7 +51,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | wake_pg | 0 us low | 0 | 0 | 0 | met |
 | iq | at most 2.0 uA | 0.749 | | | met |
 | limiter_pm | at least 45 deg | 59.7 | 62.0 | 59.0 | met |
-| startup | at most 20 us | 1.15 | 1.66 | 0.53 | met |
+| startup | at most 20 us | 1.17 | 1.71 | 0.54 | met |
 | startup_bias | at least 10 nA | 45.1 | 23.4 | 95.4 | met |
 | model_agreement | within 0.75 dB | | | | pending, no model yet |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | | | | pending, no bench yet |
