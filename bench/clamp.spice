@@ -1,10 +1,15 @@
-* heron-wake overload: +5 dBm switched on, 200 pF storage, highest rail
+* heron-wake overload: +5 dBm switched on, 200 pF storage, highest rail and device stress
 
-.param vdd=1.2 pav_dbm=5
+.param vdd=1.2 pav_dbm=5 ipreset=0
 
 * READER
 venv env 0 pwl(0 0 50n 0 70n 1)
 xboard rf_p rf_n env board pav_dbm={pav_dbm}
+
+* RAIL PRESET
+* Off in the cold start. In the settled run it carries the rail to the limiter's static clamp in the operating
+* point, and hands over to the carrier over the same 20 ns edge.
+ipreset 0 vrail pwl(0 {ipreset} 50n {ipreset} 70n 0)
 
 * CORE AND STORAGE
 * 25 units of 73 um square make the 200 pF of heron_wake, bottom plates on vss.
@@ -36,16 +41,109 @@ xstore23 vrail 0 cap_cmim w=73u l=73u m=1
 xstore24 vrail 0 cap_cmim w=73u l=73u m=1
 rload vrail 0 100k
 
+* As in stab, 1 TOhm from every node lets the operating point converge at ff_hot with the rail preset.
+.option rshunt=1e12
+
 .include ../spice/rectifier_core.spice
 .include board.spice
 
 .control
 set num_threads=1
-save v(vrail)
-* The first overshoot comes within 1 us of the carrier. A fast rise trips the limiter early, near 1.1 V,
-* and its nanoampere nodes take about 10 us to let the rail up to the static trip point, so the run lasts
-* long enough to see the rail settle there too.
-tran 20p 12u 0 20p
-meas tran rail_max_v max v(vrail)
-meas tran rail_end_v avg v(vrail) from=11.8u to=12u
+save v(vrail) v(rf_p) v(rf_n)
++ v(xcore.xrectifier.xp) v(xcore.xrectifier.xn) v(xcore.xrectifier.gp_p) v(xcore.xrectifier.gp_n)
++ v(xcore.xrectifier.gn_p) v(xcore.xrectifier.gn_n)
++ v(xcore.xlimiter.c1) v(xcore.xlimiter.c2) v(xcore.xlimiter.gate)
+define peak(a, b) vecmax(abs(a - b))
+
+* PHASES
+* cold: from 0 V, long enough for the rail to settle onto the clamp at every corner, so that a late
+* overshoot or a limiter that holds the rail low both show.
+* settled: from the static clamp at 1 mA; the rail's slope over the last 2 us shows whether it has settled.
+foreach run 0 1
+  if $run > 0
+    set phase = settled
+    alterparam ipreset = 1m
+    reset
+    tran 20p 10u 0 20p
+    meas tran rail_late avg v(vrail) from=9.8u to=10u
+    meas tran rail_early avg v(vrail) from=7.8u to=8u
+    let settled_v = rail_late
+    let slope_mv_us = 1e3*(rail_late - rail_early)/2
+    print settled_v slope_mv_us
+  else
+    set phase = cold
+    tran 20p 8u 0 20p
+    meas tran cold_max_v max v(vrail)
+    meas tran cold_end_v avg v(vrail) from=7.5u to=8u
+  end
+
+  * LV DEVICE STRESS
+  * One line per sg13_lv device: phase, device, then the largest |Vgs|, |Vgd| and |Vds|.
+  let vr = v(vrail)
+  let xp = v(xcore.xrectifier.xp)
+  let xn = v(xcore.xrectifier.xn)
+  let gp_p = v(xcore.xrectifier.gp_p)
+  let gp_n = v(xcore.xrectifier.gp_n)
+  let gn_p = v(xcore.xrectifier.gn_p)
+  let gn_n = v(xcore.xrectifier.gn_n)
+  let c1 = v(xcore.xlimiter.c1)
+  let c2 = v(xcore.xlimiter.c2)
+  let gate = v(xcore.xlimiter.gate)
+  let zero = 0*vr
+  let gs = peak(gp_p, vr)
+  let gd = peak(gp_p, xp)
+  let ds = peak(xp, vr)
+  echo stress $phase mp_switch_p $&gs $&gd $&ds
+  let gs = peak(gn_p, zero)
+  let gd = peak(gn_p, xp)
+  let ds = peak(xp, zero)
+  echo stress $phase mn_switch_p $&gs $&gd $&ds
+  let gs = peak(gp_n, vr)
+  let gd = peak(gp_n, xn)
+  let ds = peak(xn, vr)
+  echo stress $phase mp_switch_n $&gs $&gd $&ds
+  let gs = peak(gn_n, zero)
+  let gd = peak(gn_n, xn)
+  let ds = peak(xn, zero)
+  echo stress $phase mn_switch_n $&gs $&gd $&ds
+  let gs = peak(xn, gp_p)
+  let gd = 0
+  let ds = gs
+  echo stress $phase mp_feedforward_gp_p $&gs $&gd $&ds
+  let gs = peak(xp, gp_n)
+  let ds = gs
+  echo stress $phase mp_feedforward_gp_n $&gs $&gd $&ds
+  let gs = peak(gn_p, v(rf_n))
+  let ds = gs
+  echo stress $phase mp_feedforward_gn_p $&gs $&gd $&ds
+  let gs = peak(gn_n, v(rf_p))
+  let ds = gs
+  echo stress $phase mp_feedforward_gn_n $&gs $&gd $&ds
+  let gs = peak(c2, vr)
+  let ds = gs
+  echo stress $phase mp_diode $&gs $&gd $&ds
+  let gs = peak(c2, vr)
+  let gd = peak(c2, c1)
+  let ds = peak(c1, vr)
+  echo stress $phase mp_mirror $&gs $&gd $&ds
+  let gs = peak(c1, vr)
+  let gd = peak(c1, gate)
+  let ds = peak(gate, vr)
+  echo stress $phase mp_gain $&gs $&gd $&ds
+  let gs = peak(c1, zero)
+  let gd = peak(c1, gate)
+  let ds = peak(gate, zero)
+  echo stress $phase mn_gain $&gs $&gd $&ds
+  let gs = peak(gate, zero)
+  let gd = peak(gate, vr)
+  let ds = peak(vr, zero)
+  echo stress $phase mn_shunt $&gs $&gd $&ds
+
+  * The NWells of the feedforward PMOS sit on their gate and switch nodes; below vss they inject into the substrate.
+  let well_xp = -vecmin(xp)
+  let well_xn = -vecmin(xn)
+  let well_gn_p = -vecmin(gn_p)
+  let well_gn_n = -vecmin(gn_n)
+  echo well $phase $&well_xp $&well_xn $&well_gn_p $&well_gn_n
+end
 .endc

@@ -1,10 +1,10 @@
-* heron-wake limiter loop gain, opened between sense and vrail
+* heron-wake limiter loop gain, opened between sense and vrail, at three shunt currents
 
-.param vdd=1.2 cload=10p iclamp=0.35m
+.param vdd=1.2 cload=10p
 
 * RAIL
 * The rectifier's current at +5 dBm and a clamped rail, fed as a source; no carrier.
-iclamp 0 vrail {iclamp}
+iclamp 0 vrail 0.35m
 rload vrail 0 100k
 cload vrail 0 {cload}
 venv env 0 0
@@ -21,20 +21,28 @@ vinject inject 0 dc 0 ac 1
 * two off switches. 1 TOhm from every node (about 1 pA each) lets it converge.
 .option rshunt=1e12
 
+* At ff_hot the operating point at 1.6 mA failed every stepping method from 0 V, and starts from the clamp.
+.nodeset v(vrail)=1.25 v(sense)=1.25
+
 .include ../spice/rectifier_core.spice
 .include board.spice
 
 .control
 set num_threads=1
 save v(vrail) v(sense)
-ac dec 20 0.01 10g
-let loop = -v(vrail)/v(sense)
-let loop_mag = abs(loop)
-let loop_deg = 180/pi*cph(loop)
-let dc_gain = loop_mag[0]
-let dc_deg = loop_deg[0]
-meas ac unity_hz when loop_mag=1 fall=1
-meas ac unity_deg find loop_deg at=unity_hz
-let pm_deg = 180 + unity_deg
-print dc_gain dc_deg pm_deg
+
+* SHUNT CURRENTS
+* iclamp also feeds the 100 kOhm load (12.5 uA at the clamp), so 22 uA puts the shunt near its 10 uA knee.
+* 1.6 mA stands above the most that +5 dBm can deliver through the fixed network at any corner (about 1.2 mA).
+foreach feed 22u 0.35m 1.6m
+  alter iclamp dc = $feed
+  op
+  let rail_v = v(vrail)
+  print rail_v
+  ac dec 40 0.01 10g
+  let loop = -v(vrail)/v(sense)
+  let loop_mag = abs(loop)
+  let loop_deg = 180/pi*cph(loop)
+  wrdata stab_{$feed}.txt loop_mag loop_deg
+end
 .endc

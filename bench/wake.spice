@@ -1,8 +1,9 @@
-* heron-wake whole circuit: cold start and the reader's pattern at -8 dBm
+* heron-wake whole circuit: cold start, the reader's pattern at -8 dBm, and the carrier's end
 
 .param vref=0.6 pav_dbm=-8
 
 * READER
+* The carrier is on from 0 V, the pattern starts at 25 us, and the carrier stops after its last chip at 41 us.
 .include pattern.spice
 xboard rf_p rf_n env board pav_dbm={pav_dbm}
 
@@ -12,6 +13,7 @@ rload vrail 0 100k
 vref_source vref_source 0 {vref}
 rref vref_source vref_pin 10k
 xdata_load data_bar data vrail 0 sg13g2_inv_1
+xpgood_load pgood_bar pgood vrail 0 sg13g2_inv_1
 
 * TRIM LOGIC
 * The test pins stay on their pull-downs and the fuses hold the nominal code 1000.
@@ -30,9 +32,11 @@ set num_threads=1
 * ngspice drops trtol to 1 when XSPICE devices are present, and the run then stalls at sharp edges.
 set xtrtol=7
 save v(vrail) v(data) v(pgood)
-tran 10n 41.5u 0 70p
+* The run ends once pgood has fallen after the carrier stopped, at most 10 us later. The rail takes 6 to 8 us
+* to fall from the limiter to the falling threshold.
+stop when time > 41.1u when v(pgood) < 0.1
+tran 10n 51u 0 70p
 meas tran pgood_min_v min v(pgood) from=25u to=41u
-* A 10 ns grid keeps the file small; the measure above sees every step.
-linearize v(vrail) v(data) v(pgood)
+* Every time step is written, so that a glitch of a few nanoseconds on pgood or data is seen.
 wrdata wake.txt v(vrail) v(data) v(pgood)
 .endc

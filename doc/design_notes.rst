@@ -33,10 +33,20 @@ Rectifier and limiter
 - **Switches half on at idle.** With the NMOS gates' feedforward diodes fed from the in-phase switch node, the idle switch node settled near mid-rail and left both switches near their thresholds (PMOS gate 0.77 V, NMOS gate 0.42 V on a 1.2 V rail). Each leg drew about 3.4 uA at tt and 15 uA at ff_hot, iq read 5.74 uA, and at ff_hot the cross-coupled pair kept ringing with the board inductors after the carrier stopped (0.49 V at the pins, 8 bit errors in the demod bench). The NMOS gates' feedforward diodes now come from the opposite RF pin, which idles at 0 V, so the NMOS gates rest at 0.13 V and the switch nodes at the rail. iq reads 0.75 uA, the pins fall to 42 nV within 2.5 us of the carrier stopping at ff_hot, the demod bench reads no bit error at ff_hot, and sensitivity moved from -14.8 to -14.4 dBm at tt.
 - **Operating point lost at ss_cold.** With the switch nodes floating between two off switches at idle, the operating points of sens, pce and stab failed gmin and source stepping at ss_cold. ngspice then dropped the held rail, so the first sens level started near 0 V and was reported as still far from settling, and stab had no operating point at all. The three decks set rshunt to 1 TOhm (about 1 pA a node), and their operating points converge at every corner.
 - **Board network left on the old core.** The rectifier change moved the pins' 1.0 V admittance from 53.8 kOhm to 64.8 kOhm (22.3 fF). The network was designed again for the most power into that load, 448 nH with a 45.9 fF board capacitor, although the old one lost only 0.04 dB.
-- **Limiter trips late on a slow ramp (not fixed).** The 20 nA Brokaw cell and its 17 MOhm tail take some 30 us to follow the rail, so the trip point rises by about 30 mV on a ramp of 1 mV/us. The clamp bench switches +5 dBm on within 20 ns, where the cell trips early instead, so no row sees it. A faster cell costs quiescent current, and it stands in the pending list.
+- **Limiter trips late on a slow ramp (not fixed).** The first cut's 20 nA Brokaw cell and its 17 MOhm tail took some 30 us to follow the rail, so the trip point rose by about 30 mV on a ramp of 1 mV/us. The cell now runs at about 77 nA a side, and the ramp has not been run again on it, so the item stays in the pending list.
+- **Overshoot of a cold start at ss_cold (not fixed).** With the repeated banks and the 16u/16u mirror, the clamp bench's cold start at ss_cold overshoots to 1.458 V at 1.25 us. The settled run at ss_cold ends at 1.2505 V, still falling by 0.60 mV/us. The mirror's gate (c2) carries some pF to sense and the cell's tens of nanoamperes cannot pull it away from sense while the rail rises by about 1.4 V/us, so the mirror stays off during the rise. Whether the shunt then turns on early or late depends on how fast q_unit pulls c1 down against c_track, which is late at -40 C. Scratch runs of the cold start alone: removing c_bypass left the overshoot unchanged, an 8u/8u mirror gave 1.389 V, and a 2u/2u mirror with 1.3 MOhm rhigh in each source gave 1.743 V, because the faster mirror lets c_bypass and c_track hold the shunt off as they were meant to on a rise (1.601 V with both removed). No fix is in the schematic yet.
+- **Limiter holds the rail low after a cold start (not fixed).** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V.
+- **Thin-oxide switches overstressed at +5 dBm (not fixed).** The clamp bench now prints the largest |Vgs|, |Vgd| and |Vds| of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their |Vds| reaches 1.83 V and |Vgs| 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. A smaller gate coupling or a gate clamp changes the sensitivity and PCE, which need their own runs, so the lv_stress row stands in the pending list.
+- **Diode-stack sense, for comparison.** A plain stack was run once, DC only, outside CI (a scratch deck): rhigh of about 10 MOhm from sense into two diode-connected sg13_lv_nmos (0.15u/10u) to vss, driving the same gain stage and shunt. Its 10 uA knee lies at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot. It draws 0.11 uA at 1.20 V and 0.93 uA at 1.30 V at ss_cold, and 2.0 mA at 1.20 V and 2.4 mA at 1.30 V at ff_hot. The 0.64 V between the two corners is six times the 0.1 V window, so no centring of a stack fits it, whereas the bandgap cell's knee stays within 1.243 to 1.255 V.
 - **Step too coarse.** A 30 ps step lost 23 mV of rail. sens and pce use 20 ps steps, 7 mV from a 5 ps run.
 - **pce run too long.** Gear at 20 ps steps took 24 minutes a run at tt with three other runs on the machine (30 minutes in the sign-off run). pce now integrates with the trapezoidal method at 40 ps steps, which took 14.1 minutes in the same conditions. On the first cut's netlists at tt it gave a peak PCE of 73.83% against 73.65% and a range of 7.29 dB against 7.31 dB. In a 0.8 us run near a 1.3 V rail, against a 5 ps gear run, it came within 3.2 mV of rail and 0.9% of pin power, where gear at 20 ps came within 2.1 mV and 0.03%. sens keeps gear at 20 ps. Only tt was compared.
 - **Limiter lags a rising rail under a steady carrier (not fixed).** pce reads each 0.25 dB level 0.5 us after its step, while the limiter takes tens of microseconds to settle. In scratch runs at tt on the first cut's netlists, each level from -13.0 to -12.0 dBm was started from its settled rail in the pce run (1.18 to 1.22 V) with the limiter at its DC state for that rail, and held 6 us. The rail rose to 1.213 V at -13.0 dBm, 1.253 V at -12.75 dBm and 1.322 and 1.345 V at -12.25 and -12.0 dBm, while the limiter drew at most 0.96 uA, where its DC sweep gives about 2 mA at 1.30 V. The cell does not follow a rail that rises by tens of millivolts, so the upper 80% crossing of pce is set by the limiter's response rather than its static window, and the levels were not held long enough to give a settled range. It stands in the pending list.
+- **Trip point spread by mismatch.** The first cut had never been run under mismatch. The limdc bench with 20 samples at tt put the 10 uA knee anywhere from 1.115 to 1.378 V (59 mV sigma at -40 C, 68 mV at 85 C), and some samples drew 1.9 mA at 1.20 V. Two causes were of the same size. The kit draws one 10% emitter-area error for every HBT instance whatever its Nx, which alone gave 47 mV of sigma, and the 1u/4u mirror at 20 nA gave 38 mV. Each bank is now repeated (eight single-emitter q_unit, sixteen q_ptat of four emitters) and the mirror is 16u/16u. The sigma is now 13.5 mV at -40 C and 21 mV at 85 C (limdc, tt, 20 samples), and every sample draws at most 0.54 uA at 1.20 V and at least 1.96 mA at 1.30 V.
+- **Repeated banks saturated at 85 C.** At a quarter of the current density the unit HBTs' Vbe fell to about 0.4 V at 85 C, below the mirror's Vsg plus a saturation margin, so the unit bank saturated and the limiter drew 19 uA at 1.20 V at tt and 111 uA at ff_hot. The bases now sit on a tap at 0.82 of sense (r_top, r_bottom), which leaves each HBT about 0.45 V of Vce.
+- **Trip point moved with the resistor corners.** With rppd in R1 against the temperature slope, the knee spread by 66 mV between ss and ff at 25 C (44 mV of it from rppd against rhigh). Every resistor is rhigh now, R2/R1 is set where the cell's output is flat over -40 to 85 C, and the tap scales that output to the window. The knee lies between 1.243 and 1.255 V at tt, ss_cold and ff_hot, each at -40, 25 and 85 C.
+- **Loop phase past -360 degrees.** The tap's 3.6 MOhm source resistance and 0.5 pF of bases put a pole near 90 kHz into the loop, and the stab bench read the phase through -360 degrees with the gain still near 10 (margin -311 degrees at tt). c_tap (1.4 pF) across r_top makes the divider follow sense at every frequency. Over the three shunt currents and both loads the stab bench now reads a worst margin of 59.2 degrees at tt (0.35 mA, 10 pF), 63.4 at ss_cold (0.35 mA, 10 pF) and 49.9 at ff_hot (the knee current with 200 pF).
+- **Clamp read on a rising rail.** The first cut's clamp row took rail_max_v at the last step of a 12 us run while the rail still rose toward the static trip point. The clamp bench now adds a settled run, which starts from the limiter's static clamp at 1 mA (a preset current on the rail that hands over to the carrier within 20 ns), and rail_max_v is printed only when the rail's slope over its last 2 us is within 0.2 mV/us.
+- **Stab read one current and one crossing.** The first cut's stab bench fed 0.35 mA only and took the phase at the first unity crossing, and a loop of the wrong sign would have read 270 degrees and passed. The bench now runs at 22 uA, 0.35 mA and 1.6 mA (the shunt's knee, mid current and the most that +5 dBm delivers at ff_hot), and heron_wake.stab takes the worst phase over every unity crossing, with the phase followed from 0 degrees at the lowest frequency. pm_deg prints as failed unless the loop gain there exceeds 1 at a phase within 30 degrees of 0.
 
 Demodulator
 -----------
@@ -48,8 +58,18 @@ Demodulator
 - **Peak store drooped.** pk fell 20 mV/us because narrow, long mirror sinks ran at 4 to 5 times their W/L ratio. The sink is now 0.3u/20u on 1.35 pF, about 5 mV/us.
 - **Slow at ss_cold.** On the bias's 26 nA at ss_cold, env fell too slowly (34 mV of margin) and the comparator took 204 ns. The env sink was doubled, the diodes shrunk and the tail raised to 100 nA.
 - **Lean spread over corners.** A lean built into the replica levels spread from -1 to 23 mV over corners. The lean is now in the comparator's input pair (2:1 widths), 15 to 28 mV.
+- **Slicing level drifted onto off under a long carrier.** thr was the capacitive mean of the peak store and the off replica, held at DC only by a picoampere anchor to off. A long carrier let the anchor pull thr down to off while pk stayed on, and when the carrier stopped pk's fall dragged thr below off through the mean capacitor. In the demod_stop bench at tt, started from that state (thr at 0.120 V, pk at 0.490 V), data fell 423 ns after the stop, came back high 38 us later and stayed high to the end of the run. A 2 ms run from the same state, with the carrier stopping after 1 us, held data high from 23 us to 408 us, with thr down to 90 mV below off. thr is now the store of a half-scale doubler of its own (2.1 fF from each pin into 4.7 fF), held at DC by its diodes against a 6 nA sink, so its level under carrier does not depend on how long the carrier lasts. The peak store's capacitors, the anchor and the replica were removed.
+- **Data high with no carrier under mismatch.** With thr anchored to off, only the comparator's lean kept data low at idle. In demod_idle at tt over 20 samples, thr less env ran from -29.6 to 13.8 mV (sigma 10.4 mV), and one sample held data high. The half-scale detector's clamps and diodes run at about half the envelope's current density on 5 um channels, so thr idles on a floor above env: 78.5, 51.5 and 106.0 mV at tt, ss_cold and ff_hot in demod_idle, and 68.7 to 89.1 mV (sigma 5.7 mV) over the 20 samples, all with data low. After a carrier, thr decays only onto this floor. In demod_stop, started with thr at 0.32 V, data fell 85, 174 and 45 ns after the carrier stopped (tt, ss_cold, ff_hot) and stayed low for the 60 us that thr took to reach its floor of 161, 167 and 209 mV.
+- **Fall too slow for the chip hold window.** Data must hold each chip's level from 0.3 of the chip on. At ss_cold, env of the first cut took 0.43 us to pull data low after the carrier stopped. The env sink is doubled to 88 nA and the input pair shortened to L = 1 um, which took the fall after a carrier stop to 0.20 us at ss_cold.
+- **Comparator slow at ss_cold.** With env and thr driven directly, the 100 nA tail took 220 ns at 20 mV of overdrive at ss_cold (225 ns with the first cut's 3 um pair). A 150 nA tail takes 175 ns, and the demodulator now draws 0.323 uA in the iq bench at tt (0.264 uA before, 0.35 uA in the plan). The lean is 19.4, 15.3 and 23.5 mV at tt, ss_cold and ff_hot.
+- **Comparator offset over budget (not fixed).** The same direct drive over 20 mismatch samples at tt put the lean between 13.3 and 27.3 mV, 11.0 mV at 3 sigma against the plan's 10 mV, with at most 144 ns of delay at 20 mV of overdrive. The 1 um input pair explains only about 1.9 mV of the 3.66 mV sigma, and the rest comes mostly from the 2u/4u load mirror, whose area would have to grow about four times. It stands in the pending list.
 
 Whole circuit
 -------------
 
 - **Wake run far too slow.** With gear at reltol 1e-4, the first microsecond of the whole circuit took 192 s of CPU (39,280 accepted and 20,757 rejected steps), and power_good with its 152 rhigh units carried over half of the load time. The wake bench now integrates with the trapezoidal method at reltol 1e-3 and steps of at most 70 ps, which took no rejected step and kept the charging rail within 2% of the gear result, and the rhigh runs between power_good's taps are single instances whose lengths carry the inner heads (the tap ratios moved by less than 0.002% in a DC check at 25 C).
+- **Decoder blind to glitches.** The Manchester decoder read data at one instant a chip, so data that chattered high for 300 ns inside every off chip still decoded as 10110010 with no error. A chip now needs its level at every time step from 0.3 to 0.95 of its length, which leaves room for the comparator's 200 ns, and the chattering waveform is a test case (eight bit errors).
+- **Short pgood drops lost.** The wake deck wrote its waveforms on a 10 ns grid, so a 6 ns drop of pgood could fall between two points and read as 0 us low. The deck now writes every time step, and a 6 ns drop is a test case.
+- **No check once the carrier stops.** The pattern ended with the carrier on, so a slicing level that crossed the off level after the carrier stopped would have driven data high unseen. The carrier now stops after the pattern's last chip, the run goes on until pgood falls, and data's high time from 200 ns after the carrier's last edge until then is held to 0 by a row of our own (wake_data_off).
+- **iq without the logic.** The iq bench placed the four blocks alone, so the trim logic's output stages, the test-pin pull-downs and the output loads were not counted. It now runs heron_wake with the trim logic from a rail ramped up from 0 V, which starts the bias and the latches as in use, reads the total from 150 to 200 us, and prints no figure when that differs from the 100 to 150 us average by more than 1%. A second copy of the blocks, each on its own ammeter, gives the split. At tt the total read 0.902 uA (core 0.174, bias 0.195, power_good 0.252, demodulator 0.278, and 0.004 uA for the rest), on the limiter and demodulator netlists of that hour.
+- **Wake run time, profiled.** Two microseconds of the wake deck at tt took 90 s of CPU, of which 81 s was device loading. Every step sits on the 70 ps limit and takes 3.4 Newton iterations, and each of the 193 PSP transistors costs about 4 us an iteration, so the count of transistors sets the time. power_good holds 93 of them (75 in the tap and hysteresis switches, which do not switch during a wake) and the trim logic's ten output buffers held 40. The other candidates gained little. KLU, the solver, cut factoring from about 2.4 to 2.1 s a microsecond out of some 45 s. vntol 1e-5 and reltol 3e-3 each removed under 2% of the iterations. The XSPICE bridges and Icarus cost about 4%, and the 25 storage units add 25 of 960 equations. Steps of up to 100 ps took 16% less time but put the rail 1.9 to 2.9% below a gear run at reltol 1e-4, outside the deck's 2%, while 70 ps stayed within 0.5% of it over the first 4.9 us, so the step limit is kept. The trim logic now drives through inverters with the bridge inverted, which removes 20 transistors.

@@ -1,13 +1,21 @@
-"""Figures of the demodulator bench, from the waveforms that its deck writes."""
+"""Figures of the demodulator benches, from the waveforms that their decks write."""
 
+import math
 import sys
 
 import numpy as np
 
 from . import ook
-from .waveform import WaveformError, report
+from .waveform import WaveformError, first_edge, report
 
 COLUMNS = ("vrail", "data", "env", "thr")
+STOP_COLUMNS = ("vrail", "data", "carrier", "env", "thr")
+IDLE_COLUMNS = ("vrail", "data", "env", "thr")
+
+# data is judged from where a chip starts to be read after the carrier's last edge
+STOP_QUIET_S = ook.HOLD_FROM * ook.CHIP_S
+# The idle bench's first 10 us let the bias and the detectors settle from the operating point.
+IDLE_FROM_S = 10e-6
 
 
 def sampled(time, signal, bits=ook.PATTERN):
@@ -32,8 +40,54 @@ def figures(columns):
     }
 
 
+def stop_figures(columns):
+    """The carrier stops with the rail held: data must be high before it and low from a chip's reading moment on."""
+    time, rail, data, carrier = columns["time"], columns["vrail"], columns["data"], columns["carrier"]
+    stop = first_edge(time, carrier, 0.5, rising=False)
+    if stop is None:
+        raise WaveformError("the carrier never stops")
+    quiet = stop + STOP_QUIET_S
+    if time[-1] <= quiet:
+        raise WaveformError(f"the run ends at {time[-1]:g} s, before data is judged from {quiet:g} s")
+    if stop < ook.CHIP_S:
+        raise WaveformError(f"the carrier stops at {stop:g} s, less than a chip after the run starts")
+    fall = first_edge(time, data, 0.5 * rail, rising=False, after=stop)
+    return {
+        "carrier_low_us": 1e6 * ook.low_time(time, data, rail, stop - ook.CHIP_S, stop),
+        "stop_fall_ns": math.nan if fall is None else 1e9 * (fall - stop),
+        "stop_high_us": 1e6 * ook.high_time(time, data, rail, quiet, time[-1]),
+        "stop_thr_min_mv": 1e3 * float(np.min(columns["thr"][time >= stop])),
+    }
+
+
+def idle_figures(columns):
+    """No carrier: data must stay low once the blocks have settled."""
+    time, rail, data = columns["time"], columns["vrail"], columns["data"]
+    if time[-1] <= IDLE_FROM_S:
+        raise WaveformError(f"the run ends at {time[-1]:g} s, before data is judged from {IDLE_FROM_S:g} s")
+    settled = time >= IDLE_FROM_S
+    return {
+        "idle_high_us": 1e6 * ook.high_time(time, data, rail, IDLE_FROM_S, time[-1]),
+        # thr less env, before the comparator's lean
+        "idle_gap_mv": 1e3 * float(np.min(columns["thr"][settled] - columns["env"][settled])),
+    }
+
+
+BENCHES = {
+    "demod": (figures, COLUMNS),
+    "demod_stop": (stop_figures, STOP_COLUMNS),
+    "demod_idle": (idle_figures, IDLE_COLUMNS),
+}
+
+
 def main(arguments):
-    report("demod", figures, COLUMNS, arguments)
+    bench = "demod"
+    if arguments[:1] == ["--bench"]:
+        if len(arguments) < 2 or arguments[1] not in BENCHES:
+            raise SystemExit(f"demod: --bench takes one of {', '.join(BENCHES)}")
+        bench, arguments = arguments[1], arguments[2:]
+    measure, names = BENCHES[bench]
+    report(bench, measure, names, arguments)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,9 @@ CHIP_S = 1e-6
 START_S = 25e-6
 EDGE_S = 20e-9
 SAMPLE_AT = 0.75  # share of a chip after its start, late enough for the comparator's delay
+# A chip is read from every point between these shares of its length, so that a glitch inside it is seen.
+# 0.3 leaves room for the comparator's delay (at most 200 ns) and the envelope's fall.
+HOLD_FROM, HOLD_TO = 0.3, 0.95
 
 
 def chips(bits):
@@ -22,8 +25,8 @@ def chips(bits):
 
 
 def envelope(bits=PATTERN, start=START_S, chip=CHIP_S, edge=EDGE_S):
-    """(time, level) corners of the carrier's envelope: on from 0, the pattern from start, on again after it."""
-    levels = [1] + chips(bits) + [1]
+    """(time, level) corners of the carrier's envelope: on from 0, the pattern from start, off after it."""
+    levels = [1] + chips(bits) + [0]
     corners = [(0.0, 1.0)]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
@@ -36,35 +39,59 @@ def pattern_end(bits=PATTERN, start=START_S, chip=CHIP_S):
     return start + 2 * len(bits) * chip
 
 
-def symbols(time, data, rail, count=len(PATTERN), start=START_S, chip=CHIP_S, sample_at=SAMPLE_AT):
-    """The recovered bits, as a string of 0 and 1 with x for a chip pair that is no Manchester symbol.
-    A chip is read at sample_at of its length against half the rail."""
+def chip_levels(time, data, rail, count=len(PATTERN), start=START_S, chip=CHIP_S, hold=(HOLD_FROM, HOLD_TO)):
+    """Each chip's level against half the rail: 1 or 0 where data holds it at every point of the chip's
+    hold window, None where data crosses half the rail inside it."""
     time, data, rail = (np.asarray(values, dtype=float) for values in (time, data, rail))
-    last = start + (2 * count - 1 + sample_at) * chip
+    last = start + (2 * count - 1 + hold[1]) * chip
+    if time.ndim != 1 or data.shape != time.shape or rail.shape != time.shape:
+        raise WaveformError("data and the rail need one value at every time point")
     if time.size < 2 or time[0] > start or time[-1] < last:
         raise WaveformError(f"the waveform does not span the pattern from {start:g} s to {last:g} s")
-    moments = start + (np.arange(2 * count) + sample_at) * chip
-    read = np.interp(moments, time, data) > 0.5 * np.interp(moments, time, rail)
-    names = {(True, False): "1", (False, True): "0"}
-    return "".join(names.get((bool(first), bool(second)), "x") for first, second in zip(read[0::2], read[1::2]))
+    levels = []
+    for index in range(2 * count):
+        begin, end = start + (index + hold[0]) * chip, start + (index + hold[1]) * chip
+        moments = np.union1d(time[(time > begin) & (time < end)], [begin, end])
+        high = np.interp(moments, time, data) > 0.5 * np.interp(moments, time, rail)
+        levels.append(1 if high.all() else 0 if not high.any() else None)
+    return levels
 
 
-def decode(time, data, rail, bits=PATTERN, start=START_S, chip=CHIP_S, sample_at=SAMPLE_AT):
+def symbols(time, data, rail, count=len(PATTERN), start=START_S, chip=CHIP_S):
+    """The recovered bits, as a string of 0 and 1 with x for a chip pair that is no Manchester symbol."""
+    levels = chip_levels(time, data, rail, count, start, chip)
+    names = {(1, 0): "1", (0, 1): "0"}
+    return "".join(names.get(pair, "x") for pair in zip(levels[0::2], levels[1::2]))
+
+
+def decode(time, data, rail, bits=PATTERN, start=START_S, chip=CHIP_S):
     """Bit errors in the recovered pattern, a chip pair that is no symbol counting as one."""
-    got = symbols(time, data, rail, len(bits), start, chip, sample_at)
+    got = symbols(time, data, rail, len(bits), start, chip)
     return sum(read != str(bit) for read, bit in zip(got, bits))
 
 
 def low_time(time, signal, rail, begin, end):
     """Seconds within [begin, end] during which signal lies below half the rail."""
+    return _time_on_side(time, signal, rail, begin, end, high=False)
+
+
+def high_time(time, signal, rail, begin, end):
+    """Seconds within [begin, end] during which signal lies above half the rail."""
+    return _time_on_side(time, signal, rail, begin, end, high=True)
+
+
+def _time_on_side(time, signal, rail, begin, end, high):
     time, signal, rail = (np.asarray(values, dtype=float) for values in (time, signal, rail))
     if time.size < 2 or time[0] > begin or time[-1] < end:
         raise WaveformError(f"the waveform does not span {begin:g} s to {end:g} s")
+    if end <= begin:
+        return 0.0
     grid = np.union1d(time[(time > begin) & (time < end)], [begin, end])
-    low = np.interp(grid, time, signal) < 0.5 * np.interp(grid, time, rail)
+    above = np.interp(grid, time, signal) > 0.5 * np.interp(grid, time, rail)
+    side = above if high else ~above
     steps = np.diff(grid)
-    # A step counts as low when either end is low, so that a short glitch is never lost.
-    return float(np.sum(steps * (low[:-1] | low[1:])))
+    # A step counts when either end is on the side, so that a glitch of one time step is never lost.
+    return float(np.sum(steps * (side[:-1] | side[1:])))
 
 
 def write_pwl(stream, bits=PATTERN):

@@ -30,11 +30,11 @@ def test_chips_refuse_other_symbols():
         ook.chips([])
 
 
-def test_envelope_opens_on_an_on_chip_and_ends_on():
+def test_envelope_opens_on_an_on_chip_and_ends_off():
     corners = ook.envelope((1, 0))
     assert corners[0] == (0.0, 1.0)
-    # 1 0 is on off off on: one gap of two chips from 26 us to 28 us
-    expected = [(26e-6, 1.0), (26e-6 + 20e-9, 0.0), (28e-6, 0.0), (28e-6 + 20e-9, 1.0)]
+    # 1 0 is on off off on: one gap of two chips from 26 us to 28 us, and the carrier stops at 29 us
+    expected = [(26e-6, 1.0), (26e-6 + 20e-9, 0.0), (28e-6, 0.0), (28e-6 + 20e-9, 1.0), (29e-6, 1.0), (29e-6 + 20e-9, 0.0)]
     assert np.allclose(corners[1:], expected, rtol=0, atol=1e-12)
 
 
@@ -76,6 +76,36 @@ def test_data_late_by_a_chip_fails():
     assert ook.decode(*recovered(ook.PATTERN, delay=1e-6)) > 0
 
 
+def test_data_late_within_the_hold_window_passes():
+    assert ook.decode(*recovered(ook.PATTERN, delay=280e-9)) == 0
+
+
+def test_data_late_beyond_the_hold_window_fails():
+    assert ook.symbols(*recovered(ook.PATTERN, delay=320e-9)) == "xxxxxxxx"
+
+
+def test_chatter_inside_every_off_chip_is_every_bit_wrong():
+    # Read at one instant a chip, this pattern decodes clean; every bit holds one off chip.
+    time, data, rail = recovered(ook.PATTERN)
+    for index, chip in enumerate(ook.chips(ook.PATTERN)):
+        begin = ook.START_S + (index + 0.4) * ook.CHIP_S
+        if chip == 0:
+            data[(time >= begin) & (time < begin + 300e-9)] = RAIL
+    assert ook.symbols(time, data, rail) == "xxxxxxxx"
+    assert ook.decode(time, data, rail) == len(ook.PATTERN)
+
+
+def test_one_step_glitch_on_an_uneven_grid_is_seen():
+    time, data, rail = recovered(ook.PATTERN)
+    # a single sample high, 70 ps wide, in the off chip of the first bit
+    moment = ook.START_S + 1.6 * ook.CHIP_S
+    time = np.sort(np.concatenate([time, [moment - 70e-12, moment, moment + 70e-12]]))
+    data = np.interp(time, *recovered(ook.PATTERN)[:2])
+    data[time == moment] = RAIL
+    rail = np.full_like(time, RAIL)
+    assert ook.symbols(time, data, rail) == "x0110010"
+
+
 def test_decode_refuses_a_short_waveform():
     time, data, rail = recovered(ook.PATTERN)
     keep = time < 35e-6
@@ -94,6 +124,20 @@ def test_low_time_refuses_a_window_outside_the_run():
     time = np.linspace(0, 20e-6, 101)
     with pytest.raises(WaveformError):
         ook.low_time(time, time, time, 25e-6, 41e-6)
+
+
+def test_high_time_counts_a_known_pulse_and_not_its_complement():
+    time = np.linspace(0, 50e-6, 5001)
+    rail = np.full_like(time, RAIL)
+    signal = np.where((time > 42e-6) & (time < 43.5e-6), RAIL, 0.0)
+    assert ook.high_time(time, signal, rail, 41e-6, 47e-6) == pytest.approx(1.5e-6, abs=0.03e-6)
+    assert ook.low_time(time, signal, rail, 41e-6, 47e-6) == pytest.approx(4.5e-6, abs=0.03e-6)
+    assert ook.high_time(time, RAIL - signal, rail, 41e-6, 47e-6) == pytest.approx(4.5e-6, abs=0.03e-6)
+
+
+def test_high_time_of_an_empty_window_is_zero():
+    time = np.linspace(0, 50e-6, 11)
+    assert ook.high_time(time, np.full_like(time, RAIL), np.full_like(time, RAIL), 45e-6, 44e-6) == 0
 
 
 def test_committed_pattern_is_the_generator_output():

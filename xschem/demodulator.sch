@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Envelope doubler on each pin, undriven replica for the off level, peak store for the on level} 0 -520 0 0 0.4 0.4 {}
-T {thr is the capacitive mean of pk and off, anchored to off; the input pair leans 20 mV toward off} 0 -480 0 0 0.3 0.3 {}
+T {Envelope doubler on each pin, and a half-scale doubler into a peak store for the slicing level thr} 0 -520 0 0 0.4 0.4 {}
+T {thr is held at DC by its own diodes and sink, so it holds at every carrier length. With no carrier it rests on a floor above env's off level,
+because its clamps and diodes run at about half the envelope's current density on 5 um channels, and the input pair leans a further 20 mV toward off.
+When the carrier stops, thr decays only onto that floor and env falls below it, so data is low whenever there is no carrier.} 0 -480 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=rf_p}
 C {ipin.sym} 0 -370 0 0 {name=p2 lab=rf_n}
 C {iopin.sym} 0 -340 0 0 {name=p3 lab=vrail}
@@ -29,24 +31,18 @@ C {sg13g2_pr/cap_cmim.sym} 1190 -100 0 0 {name=c_clamp_gate model=cap_cmim w=8e-
 C {lab_pin.sym} 1190 -130 0 1 {name=l9 lab=ib_demod}
 C {lab_pin.sym} 1190 -70 0 1 {name=l10 lab=vss}
 T {96 fF holds the clamp gates against the carrier's kick} 1130 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1710 -100 0 0 {name=mn_env_sink l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1710 -100 0 0 {name=mn_env_sink l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 -130 0 1 {name=l11 lab=env}
 C {lab_pin.sym} 1690 -100 0 0 {name=l12 lab=nref}
 C {lab_pin.sym} 1730 -70 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1730 -100 0 1 {name=l14 lab=vss}
-T {44 nA: data falls within 0.45 us of the carrier stopping, also on 26 nA of bias at ss_cold} 1650 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2230 -100 0 0 {name=mn_off_sink l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2250 -130 0 1 {name=l15 lab=off}
-C {lab_pin.sym} 2210 -100 0 0 {name=l16 lab=nref}
-C {lab_pin.sym} 2250 -70 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 2250 -100 0 1 {name=l18 lab=vss}
-T {half of mn_env_sink: the current of one detector side} 2170 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -100 0 0 {name=mn_peak_sink l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 -130 0 1 {name=l19 lab=pk}
+T {88 nA: env falls through thr within 0.2 us of the carrier stopping, also on the bias's 26 nA at ss_cold} 1650 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -100 0 0 {name=mn_thr_sink l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2770 -130 0 1 {name=l19 lab=thr}
 C {lab_pin.sym} 2730 -100 0 0 {name=l20 lab=nref}
 C {lab_pin.sym} 2770 -70 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 2770 -100 0 1 {name=l22 lab=vss}
-T {6 nA on 1.4 pF: about 5 mV/us of droop} 2690 -50 0 0 0.15 0.15 {}
+T {6 nA sets thr's level under carrier and its floor; on 1.35 pF, 4.4 mV/us of droop} 2690 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3270 -100 0 0 {name=mn_pbias l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3290 -130 0 1 {name=l23 lab=pb}
 C {lab_pin.sym} 3250 -100 0 0 {name=l24 lab=nref}
@@ -92,81 +88,71 @@ C {lab_pin.sym} 2730 150 0 0 {name=l48 lab=an}
 C {lab_pin.sym} 2770 180 0 1 {name=l49 lab=env}
 C {lab_pin.sym} 2770 150 0 1 {name=l50 lab=vss}
 T {as mn_env_p} 2690 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3270 150 0 0 {name=mn_peak_p l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3290 120 0 1 {name=l51 lab=ap}
-C {lab_pin.sym} 3250 150 0 0 {name=l52 lab=ap}
-C {lab_pin.sym} 3290 180 0 1 {name=l53 lab=pk}
-C {lab_pin.sym} 3290 150 0 1 {name=l54 lab=vss}
-T {small diode into the peak store, low reverse leakage at ff_hot} 3210 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3790 150 0 0 {name=mn_peak_n l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3810 120 0 1 {name=l55 lab=an}
-C {lab_pin.sym} 3770 150 0 0 {name=l56 lab=an}
-C {lab_pin.sym} 3810 180 0 1 {name=l57 lab=pk}
-C {lab_pin.sym} 3810 150 0 1 {name=l58 lab=vss}
-T {as mn_peak_p} 3730 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4310 150 0 0 {name=c_peak model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4310 120 0 1 {name=l59 lab=pk}
-C {lab_pin.sym} 4310 180 0 1 {name=l60 lab=vss}
-T {1.35 pF peak store, bottom plate on vss} 4250 200 0 0 0.15 0.15 {}
-T {Replica} 0 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 400 0 0 {name=mn_clamp_r l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 370 0 1 {name=l61 lab=vrail}
-C {lab_pin.sym} 130 400 0 0 {name=l62 lab=ib_demod}
-C {lab_pin.sym} 170 430 0 1 {name=l63 lab=ar}
-C {lab_pin.sym} 170 400 0 1 {name=l64 lab=vss}
-T {as mn_clamp_p: the replica is one detector side with no carrier} 90 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 670 400 0 0 {name=mn_env_r l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 690 370 0 1 {name=l65 lab=ar}
-C {lab_pin.sym} 650 400 0 0 {name=l66 lab=ar}
-C {lab_pin.sym} 690 430 0 1 {name=l67 lab=off}
-C {lab_pin.sym} 690 400 0 1 {name=l68 lab=vss}
-T {as mn_env_p} 610 450 0 0 0.15 0.15 {}
-T {Threshold} 0 570 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 150 650 0 0 {name=c_mean_peak model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 150 620 0 1 {name=l69 lab=thr}
-C {lab_pin.sym} 150 680 0 1 {name=l70 lab=pk}
-T {150 fF; with c_mean_off, thr moves by the mean of pk and off} 90 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 670 650 0 0 {name=c_mean_off model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 670 620 0 1 {name=l71 lab=thr}
-C {lab_pin.sym} 670 680 0 1 {name=l72 lab=off}
-T {as c_mean_peak} 610 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1190 650 0 0 {name=mp_anchor_src l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1210 620 0 1 {name=l73 lab=vrail}
-C {lab_pin.sym} 1170 650 0 0 {name=l74 lab=pb}
-C {lab_pin.sym} 1210 680 0 1 {name=l75 lab=vgr}
-C {lab_pin.sym} 1210 650 0 1 {name=l76 lab=vrail}
-T {about 1 nA into mn_anchor_ref, little against the replica's 22 nA} 1130 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1710 650 0 0 {name=mn_anchor_ref l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1730 620 0 1 {name=l77 lab=vgr}
-C {lab_pin.sym} 1690 650 0 0 {name=l78 lab=vgr}
-C {lab_pin.sym} 1730 680 0 1 {name=l79 lab=off}
-C {lab_pin.sym} 1730 650 0 1 {name=l80 lab=vss}
-T {thick oxide, so that mn_anchor follows its ratio at ff_hot} 1650 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2230 650 0 0 {name=mn_anchor l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2250 620 0 1 {name=l81 lab=thr}
-C {lab_pin.sym} 2210 650 0 0 {name=l82 lab=vgr}
-C {lab_pin.sym} 2250 680 0 1 {name=l83 lab=off}
-C {lab_pin.sym} 2250 650 0 1 {name=l84 lab=vss}
-T {5 to 40 pA: holds thr at off against the 2 pA gate leakage of mp_in_thr, under 10 mV of drift in 41 us} 2170 700 0 0 0.15 0.15 {}
+T {Slicing level} 0 320 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=c_half_p model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 370 0 1 {name=l_c_half_p_t lab=rf_p}
+C {lab_pin.sym} 150 430 0 1 {name=l_c_half_p_b lab=hp}
+T {2.1 fF into hp and c_shunt_p: hp swings about 0.4 of ap, so thr settles near the middle of env's swing; top plate on the pin} 90 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 670 400 0 0 {name=c_half_n model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 670 370 0 1 {name=l_c_half_n_t lab=rf_n}
+C {lab_pin.sym} 670 430 0 1 {name=l_c_half_n_b lab=hn}
+T {as c_half_p} 610 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 150 650 0 0 {name=c_shunt_p model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 620 0 1 {name=l_c_shunt_p_t lab=hp}
+C {lab_pin.sym} 150 680 0 1 {name=l_c_shunt_p_b lab=vss}
+T {4.7 fF to vss sets the half-scale ratio with c_half_p and the diodes' gates} 90 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 670 650 0 0 {name=c_shunt_n model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 670 620 0 1 {name=l_c_shunt_n_t lab=hn}
+C {lab_pin.sym} 670 680 0 1 {name=l_c_shunt_n_b lab=vss}
+T {as c_shunt_p} 610 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1190 400 0 0 {name=mn_clamp_hp l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1210 370 0 1 {name=l_mn_clamp_hp_d lab=vrail}
+C {lab_pin.sym} 1170 400 0 0 {name=l_mn_clamp_hp_g lab=ib_demod}
+C {lab_pin.sym} 1210 430 0 1 {name=l_mn_clamp_hp_s lab=hp}
+C {lab_pin.sym} 1210 400 0 1 {name=l_mn_clamp_hp_b lab=vss}
+T {clamps the trough of hp as mn_clamp_p does ap; 3 nA on W/L = 0.06 lifts the idle level} 1130 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1710 400 0 0 {name=mn_clamp_hn l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1730 370 0 1 {name=l_mn_clamp_hn_d lab=vrail}
+C {lab_pin.sym} 1690 400 0 0 {name=l_mn_clamp_hn_g lab=ib_demod}
+C {lab_pin.sym} 1730 430 0 1 {name=l_mn_clamp_hn_s lab=hn}
+C {lab_pin.sym} 1730 400 0 1 {name=l_mn_clamp_hn_b lab=vss}
+T {as mn_clamp_hp} 1650 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2230 400 0 0 {name=mn_half_p l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2250 370 0 1 {name=l_mn_half_p_d lab=hp}
+C {lab_pin.sym} 2210 400 0 0 {name=l_mn_half_p_g lab=hp}
+C {lab_pin.sym} 2250 430 0 1 {name=l_mn_half_p_s lab=thr}
+C {lab_pin.sym} 2250 400 0 1 {name=l_mn_half_p_b lab=vss}
+T {peak diode into thr, at the same lower density: the rest of the floor} 2170 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 400 0 0 {name=mn_half_n l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2770 370 0 1 {name=l_mn_half_n_d lab=hn}
+C {lab_pin.sym} 2730 400 0 0 {name=l_mn_half_n_g lab=hn}
+C {lab_pin.sym} 2770 430 0 1 {name=l_mn_half_n_s lab=thr}
+C {lab_pin.sym} 2770 400 0 1 {name=l_mn_half_n_b lab=vss}
+T {as mn_half_p} 2690 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3270 400 0 0 {name=c_thr model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3270 370 0 1 {name=l_c_thr_t lab=thr}
+C {lab_pin.sym} 3270 430 0 1 {name=l_c_thr_b lab=vss}
+T {1.35 pF store: rides through the two-chip gap, then decays onto the floor in 30 to 60 us} 3210 450 0 0 0.15 0.15 {}
+
 T {Comparator} 0 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 900 0 0 {name=mp_tail l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 900 0 0 {name=mp_tail l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 870 0 1 {name=l85 lab=vrail}
 C {lab_pin.sym} 130 900 0 0 {name=l86 lab=pb}
 C {lab_pin.sym} 170 930 0 1 {name=l87 lab=sa}
 C {lab_pin.sym} 170 900 0 1 {name=l88 lab=vrail}
-T {100 nA tail: under 180 ns at 20 mV of overdrive, also on the bias's 26 nA at ss_cold} 90 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 670 900 0 0 {name=mp_in_env l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {150 nA tail: 175 ns at 20 mV of overdrive on the bias's ss_cold current (100 nA took 220 ns)} 90 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 670 900 0 0 {name=mp_in_env l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 690 870 0 1 {name=l89 lab=sa}
 C {lab_pin.sym} 650 900 0 0 {name=l90 lab=env}
 C {lab_pin.sym} 690 930 0 1 {name=l91 lab=o1}
 C {lab_pin.sym} 690 900 0 1 {name=l92 lab=vrail}
-T {twice mp_in_thr: the 20 mV lean toward off, 15 to 28 mV over corners} 610 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1190 900 0 0 {name=mp_in_thr l=3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice mp_in_thr: the 20 mV lean toward off; L = 1 um keeps env light} 610 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1190 900 0 0 {name=mp_in_thr l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1210 870 0 1 {name=l93 lab=sa}
 C {lab_pin.sym} 1170 900 0 0 {name=l94 lab=thr}
 C {lab_pin.sym} 1210 930 0 1 {name=l95 lab=d1}
 C {lab_pin.sym} 1210 900 0 1 {name=l96 lab=vrail}
-T {6 um2: 0.9 mV sigma} 1130 950 0 0 0.15 0.15 {}
+T {2 um2: about 1.6 mV sigma, scaled from 0.9 mV at 6 um2} 1130 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1710 900 0 0 {name=mn_load_d l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 870 0 1 {name=l97 lab=d1}
 C {lab_pin.sym} 1690 900 0 0 {name=l98 lab=d1}
@@ -236,24 +222,16 @@ C {sg13g2_pr/cap_cpara.sym} 1350 1150 0 0 {name=c_env_wire model=cparasitic C=2f
 C {lab_pin.sym} 1350 1120 0 1 {name=l137 lab=env}
 C {lab_pin.sym} 1350 1180 0 1 {name=l138 lab=vss}
 T {to the comparator} 1310 1200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 1150 0 0 {name=c_pk_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1650 1120 0 1 {name=l139 lab=pk}
-C {lab_pin.sym} 1650 1180 0 1 {name=l140 lab=vss}
-T {c_mean_peak bottom plate and route} 1610 1200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1950 1150 0 0 {name=c_off_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1950 1120 0 1 {name=l141 lab=off}
-C {lab_pin.sym} 1950 1180 0 1 {name=l142 lab=vss}
-T {c_mean_off bottom plate and route} 1910 1200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1150 0 0 {name=c_thr_wire model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2250 1150 0 0 {name=c_thr_wire model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2250 1120 0 1 {name=l143 lab=thr}
 C {lab_pin.sym} 2250 1180 0 1 {name=l144 lab=vss}
 T {local} 2210 1200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2550 1150 0 0 {name=c_ar_wire model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2550 1120 0 1 {name=l145 lab=ar}
+C {sg13g2_pr/cap_cpara.sym} 2550 1150 0 0 {name=c_hp_wire model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2550 1120 0 1 {name=l145 lab=hp}
 C {lab_pin.sym} 2550 1180 0 1 {name=l146 lab=vss}
 T {local} 2510 1200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2850 1150 0 0 {name=c_vgr_wire model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2850 1120 0 1 {name=l147 lab=vgr}
+C {sg13g2_pr/cap_cpara.sym} 2850 1150 0 0 {name=c_hn_wire model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2850 1120 0 1 {name=l147 lab=hn}
 C {lab_pin.sym} 2850 1180 0 1 {name=l148 lab=vss}
 T {local} 2810 1200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 150 1400 0 0 {name=c_ib_demod_wire model=cparasitic C=2f spiceprefix=X}
