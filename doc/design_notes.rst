@@ -16,6 +16,7 @@ Power-good comparator and trim bench
 - **False edge on a low rail.** At ff_hot a 0.085 V bump of pgood on a 0.15 V rail was read as an edge. An edge now needs the larger of half the rail and 0.25 V.
 - **Timestep too small at the untrimmed edge.** One mismatch sample (tt, -40 C, sample 10) stalled gear at the untrimmed rising edge with a 1e-18 s step, so the first full sign-off run had a trim run with no value. Backward Euler (gear with maxord=1) stepped through it when set for the last analysis alone, but made ngspice abort on a bad free when set before the search. The trim bench now integrates with the trapezoidal method, which gave that sample the backward Euler run's code and thresholds within 0.04 mV, and all 40 mismatch samples at -40 and 85 C then ran.
 - **Threshold read high on a fast ramp.** At 1 mV/us the comparator's delay placed the rising threshold about 3 mV high at ss_cold. The trim bench ramps at 0.5 mV/us through the windows where the thresholds can lie.
+- **Timestep too small with the demodulator as ib_demod's load.** With the first cut's demodulator on ib_demod (RF pins grounded), mismatch sample 9 at tt stopped at 145.5 us, at the end of the search, and the trim bench went back to a diode load. The cause was not found. With the demodulator's half-scale slicing store, the trim bench with the demodulator as its load ran all 40 samples at tt (20 at -40 C and 20 at 85 C), with rise_v from 0.9426 to 0.9527 V, and the demodulator is its load again.
 
 Rectifier and limiter
 ---------------------

@@ -55,10 +55,10 @@ vref_source vref_source 0 {{vref}}
 rref vref_source vref 10k
 
 * BLOCKS
-* ib_demod goes into a diode like the demodulator's input. With the demodulator itself there, grounded RF
-* pins and no carrier, one mismatch sample stopped on a timestep too small at the end of the search.
+* The demodulator is ib_demod's own load; the tester has no carrier, so its RF pins are grounded.
 xbias vrail 0 ib_pg ib_demod bias
-xdemod_load ib_demod ib_demod 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+xdemod 0 0 vrail 0 ib_demod data demodulator
+xdata_load data_bar data vrail 0 sg13g2_inv_1
 xpg vrail 0 vref ib_pg trim3 trim2 trim1 trim0 hold pgood power_good
 xlogic vrail 0 clk rst_n start pgood fuse3 fuse2 fuse1 fuse0 trim3 trim2 trim1 trim0 hold code3 code2 code1 code0 done trim_logic
 
