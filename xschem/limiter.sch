@@ -20,11 +20,12 @@ C {sg13g2_pr/rhigh.sym} -300 150 0 0 {name=r_bottom w=0.5e-6 l=67.7e-6 model=rhi
 C {lab_pin.sym} -300 120 0 0 {name=l55 lab=tap}
 C {lab_pin.sym} -300 180 0 0 {name=l56 lab=vss}
 T {20 MOhm: 50 nA, some fifty times the banks' base current} -360 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=c_tap model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=c_tap model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -130 0 0 {name=l59 lab=sense}
 C {lab_pin.sym} -100 -70 0 0 {name=l60 lab=tap}
-T {1.4 pF across r_top: without it the divider and 0.5 pF of bases put a pole near 90 kHz} -160 -50 0 0 0.15 0.15 {}
-T {in the loop, which turned the phase past -360 degrees while the gain was above 10} -160 -30 0 0 0.15 0.15 {}
+T {2.4 pF across r_top: the bases add about 0.45 pF below the tap, and 1.4 pF left the tap at 0.75 to 0.77} -160 -50 0 0 0.15 0.15 {}
+T {of sense for microseconds after a step, which moved the trip point up by 90 mV in a cold start} -160 -30 0 0 0.15 0.15 {}
+T {40 um reads 0.82 to 0.85 at 10 MHz over the corners. Without it the loop phase passed -360 degrees} -160 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=q_unit[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=tap}
@@ -45,26 +46,24 @@ C {sg13g2_pr/rhigh.sym} 200 350 0 0 {name=r_tail w=0.5e-6 l=10e-6 model=rhigh bo
 C {lab_pin.sym} 200 320 0 0 {name=l13 lab=ne}
 C {lab_pin.sym} 200 380 0 0 {name=l14 lab=vss}
 T {R2 = 3.1 MOhm: the ratio where the trip point is flat from -40 to 85 C} 140 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=c_bypass model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l15 lab=ne2}
-C {lab_pin.sym} 800 230 0 0 {name=l16 lab=ne}
-T {0.6 pF across R1 gives the q_ptat bank the emitter current of a fast ramp, which reads as below threshold} 740 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=mp_diode l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -280 0 1 {name=l17 lab=sense}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=mp_diode l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -280 0 1 {name=l17 lab=sd}
 C {lab_pin.sym} 480 -250 0 0 {name=l18 lab=c2}
 C {lab_pin.sym} 520 -220 0 1 {name=l19 lab=c2}
 C {lab_pin.sym} 520 -250 0 1 {name=l20 lab=sense}
-T {16u/16u: a 1u/4u pair gave 38 mV of trip sigma alone at tt} 440 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=mp_mirror l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -280 0 1 {name=l21 lab=sense}
+T {2u/2u on 1.3 MOhm: the source resistors carry the matching, and 8 fF of gate follows the cell} 440 -200 0 0 0.15 0.15 {}
+T {within a microsecond. A 16u/16u pair (some pF) held the shunt on for 8 us after a cold start} 440 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=mp_mirror l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 1 {name=l21 lab=sm}
 C {lab_pin.sym} 180 -250 0 0 {name=l22 lab=c2}
 C {lab_pin.sym} 220 -220 0 1 {name=l23 lab=c1}
 C {lab_pin.sym} 220 -250 0 1 {name=l24 lab=sense}
 T {1:1 with mp_diode; c1 falls once the q_unit bank outruns the q_ptat bank} 140 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=c_track model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=c_track model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -530 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} 200 -470 0 0 {name=l26 lab=sense}
-T {24 fF pulls c1 up with a rising rail, so the gain stage starts off; more slows the trip} 140 -450 0 0 0.15 0.15 {}
+T {13 fF pulls c1 up with a rising rail, so the gain stage starts off; 24 fF let a cold start at ss_cold} 140 -450 0 0 0.15 0.15 {}
+T {pass 1.33 V before the shunt took the current} 140 -430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=mp_gain l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 1 {name=l27 lab=sense}
 C {lab_pin.sym} 880 -250 0 0 {name=l28 lab=c1}
@@ -77,10 +76,10 @@ C {lab_pin.sym} 880 0 0 0 {name=l32 lab=c1}
 C {lab_pin.sym} 920 30 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l34 lab=vss}
 T {long load: holds the shunt off whenever c1 is high, from the first millivolts of rail} 840 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=c_miller model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=c_miller model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -280 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 1150 -220 0 0 {name=l36 lab=c1}
-T {24 fF Miller capacitor} 1090 -200 0 0 0.15 0.15 {}
+T {150 fF Miller capacitor: with the fast mirror the knee current on 200 pF needs it for 45 degrees} 1090 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=mn_shunt l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=vrail}
 C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=gate}
@@ -100,10 +99,6 @@ C {lab_pin.sym} 520 630 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 680 600 0 0 {name=w_gate model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 680 570 0 0 {name=l47 lab=gate}
 C {lab_pin.sym} 680 630 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 600 0 0 {name=w_bypass model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 570 0 0 {name=l49 lab=ne}
-C {lab_pin.sym} 840 630 0 0 {name=l50 lab=vss}
-T {Metal5 bottom plate of c_bypass} 780 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=w_vrail model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l51 lab=vrail}
 C {lab_pin.sym} 1000 630 0 0 {name=l52 lab=vss}
@@ -111,3 +106,22 @@ C {sg13g2_pr/cap_cpara.sym} 1160 600 0 0 {name=w_tap model=cparasitic C=10f spic
 C {lab_pin.sym} 1160 570 0 0 {name=l57 lab=tap}
 C {lab_pin.sym} 1160 630 0 0 {name=l58 lab=vss}
 T {tap runs to 24 bases, and carries the Metal5 bottom plate of c_tap} 1100 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 800 -450 0 0 {name=r_source_diode w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 800 -480 0 0 {name=l61 lab=sense}
+C {lab_pin.sym} 800 -420 0 0 {name=l62 lab=sd}
+C {sg13g2_pr/rhigh.sym} 650 -450 0 0 {name=r_source_mirror w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 650 -480 0 0 {name=l63 lab=sense}
+C {lab_pin.sym} 650 -420 0 0 {name=l64 lab=sm}
+T {1.3 MOhm in each mirror source: 0.1 V at 77 nA, three times the PMOS nVt, cuts the pair's share} 600 -400 0 0 0.15 0.15 {}
+T {of the trip spread about fourfold} 600 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=c_hold model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -530 0 0 {name=l65 lab=c1}
+C {lab_pin.sym} 400 -470 0 0 {name=l66 lab=vss}
+T {24 fF from c1 to vss holds c1 against a fast rise, so the gain stage follows sense as the rail} 340 -450 0 0 0.15 0.15 {}
+T {passes the trip point; it also lifts the knee's phase margin with 200 pF} 340 -430 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 600 0 0 {name=w_source_diode model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l67 lab=sd}
+C {lab_pin.sym} 1320 630 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 600 0 0 {name=w_source_mirror model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1480 570 0 0 {name=l69 lab=sm}
+C {lab_pin.sym} 1480 630 0 0 {name=l70 lab=vss}
