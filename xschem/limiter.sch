@@ -59,11 +59,10 @@ C {lab_pin.sym} 180 -250 0 0 {name=l22 lab=c2}
 C {lab_pin.sym} 220 -220 0 1 {name=l23 lab=c1}
 C {lab_pin.sym} 220 -250 0 1 {name=l24 lab=sense}
 T {1:1 with mp_diode; c1 falls once the q_unit bank outruns the q_ptat bank} 140 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=c_track model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=c_track model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -530 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} 200 -470 0 0 {name=l26 lab=sense}
-T {13 fF pulls c1 up with a rising rail, so the gain stage starts off; 24 fF let a cold start at ss_cold} 140 -450 0 0 0.15 0.15 {}
-T {pass 1.33 V before the shunt took the current} 140 -430 0 0 0.15 0.15 {}
+T {24 fF pulls c1 up with a rising rail, so the gain stage starts off; c_hold sets how far c1 lags} 140 -450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=mp_gain l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 1 {name=l27 lab=sense}
 C {lab_pin.sym} 880 -250 0 0 {name=l28 lab=c1}
@@ -76,10 +75,11 @@ C {lab_pin.sym} 880 0 0 0 {name=l32 lab=c1}
 C {lab_pin.sym} 920 30 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l34 lab=vss}
 T {long load: holds the shunt off whenever c1 is high, from the first millivolts of rail} 840 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=c_miller model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=c_miller model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -280 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 1150 -220 0 0 {name=l36 lab=c1}
-T {150 fF Miller capacitor: with the fast mirror the knee current on 200 pF needs it for 45 degrees} 1090 -200 0 0 0.15 0.15 {}
+T {96 fF Miller capacitor: with the fast mirror the knee current on 200 pF needs it for 45 degrees,} 1090 -200 0 0 0.15 0.15 {}
+T {and 150 fF left the shunt on for microseconds once the rail fell below the trip point} 1090 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=mn_shunt l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=vrail}
 C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=gate}
@@ -114,10 +114,10 @@ C {lab_pin.sym} 650 -480 0 0 {name=l63 lab=sense}
 C {lab_pin.sym} 650 -420 0 0 {name=l64 lab=sm}
 T {1.3 MOhm in each mirror source: 0.1 V at 77 nA, three times the PMOS nVt, cuts the pair's share} 600 -400 0 0 0.15 0.15 {}
 T {of the trip spread about fourfold} 600 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=c_hold model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=c_hold model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 0 {name=l65 lab=c1}
 C {lab_pin.sym} 400 -470 0 0 {name=l66 lab=vss}
-T {24 fF from c1 to vss holds c1 against a fast rise, so the gain stage follows sense as the rail} 340 -450 0 0 0.15 0.15 {}
+T {54 fF from c1 to vss holds c1 against a fast rise, so the gain stage follows sense as the rail} 340 -450 0 0 0.15 0.15 {}
 T {passes the trip point; it also lifts the knee's phase margin with 200 pF} 340 -430 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1320 600 0 0 {name=w_source_diode model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 0 {name=l67 lab=sd}
