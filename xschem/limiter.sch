@@ -51,7 +51,7 @@ C {lab_pin.sym} 520 -280 0 1 {name=l17 lab=sd}
 C {lab_pin.sym} 480 -250 0 0 {name=l18 lab=c2}
 C {lab_pin.sym} 520 -220 0 1 {name=l19 lab=c2}
 C {lab_pin.sym} 520 -250 0 1 {name=l20 lab=sense}
-T {2u/2u on 1.3 MOhm: the source resistors carry the matching, and 8 fF of gate follows the cell} 440 -200 0 0 0.15 0.15 {}
+T {2u/2u on 1.3 MOhm: the source resistors carry the matching, and some 60 fF of gate follows the cell} 440 -200 0 0 0.15 0.15 {}
 T {within a microsecond. A 16u/16u pair (some pF) held the shunt on for 8 us after a cold start} 440 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=mp_mirror l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l21 lab=sm}
