@@ -25,7 +25,8 @@ C {lab_pin.sym} -100 -130 0 0 {name=l59 lab=sense}
 C {lab_pin.sym} -100 -70 0 0 {name=l60 lab=tap}
 T {2.4 pF across r_top: the bases add about 0.45 pF below the tap, and 1.4 pF left the tap at 0.75 to 0.77} -160 -50 0 0 0.15 0.15 {}
 T {of sense for microseconds after a step, which moved the trip point up by 90 mV in a cold start} -160 -30 0 0 0.15 0.15 {}
-T {40 um reads 0.82 to 0.85 at 10 MHz over the corners. Without it the loop phase passed -360 degrees} -160 -10 0 0 0.15 0.15 {}
+T {With 40 um the tap reads 0.83 to 0.86 of sense at 10 MHz over the corners, a slight lead.} -160 -10 0 0 0.15 0.15 {}
+T {Without c_tap the loop phase passed -360 degrees} -160 10 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=q_unit[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=tap}
@@ -112,8 +113,8 @@ C {lab_pin.sym} 800 -420 0 0 {name=l62 lab=sd}
 C {sg13g2_pr/rhigh.sym} 650 -450 0 0 {name=r_source_mirror w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 650 -480 0 0 {name=l63 lab=sense}
 C {lab_pin.sym} 650 -420 0 0 {name=l64 lab=sm}
-T {1.3 MOhm in each mirror source: 0.1 V at 77 nA, three times the PMOS nVt, cuts the pair's share} 600 -400 0 0 0.15 0.15 {}
-T {of the trip spread about fourfold} 600 -380 0 0 0.15 0.15 {}
+T {1.3 MOhm in each mirror source: 0.1 V at 77 nA, three times the PMOS nVt. Over 20 samples the trip} 600 -400 0 0 0.15 0.15 {}
+T {sigma is 15 mV at -40 C and 22 mV at 85 C, as with the 16u/16u pair} 600 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=c_hold model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 0 {name=l65 lab=c1}
 C {lab_pin.sym} 400 -470 0 0 {name=l66 lab=vss}
