@@ -34,11 +34,7 @@ Rectifier and limiter
 - **Switches half on at idle.** With the NMOS gates' feedforward diodes fed from the in-phase switch node, the idle switch node settled near mid-rail and left both switches near their thresholds (PMOS gate 0.77 V, NMOS gate 0.42 V on a 1.2 V rail). Each leg drew about 3.4 uA at tt and 15 uA at ff_hot, iq read 5.74 uA, and at ff_hot the cross-coupled pair kept ringing with the board inductors after the carrier stopped (0.49 V at the pins, 8 bit errors in the demod bench). The NMOS gates' feedforward diodes now come from the opposite RF pin, which idles at 0 V, so the NMOS gates rest at 0.13 V and the switch nodes at the rail. iq reads 0.75 uA, the pins fall to 42 nV within 2.5 us of the carrier stopping at ff_hot, the demod bench reads no bit error at ff_hot, and sensitivity moved from -14.8 to -14.4 dBm at tt.
 - **Operating point lost at ss_cold.** With the switch nodes floating between two off switches at idle, the operating points of sens, pce and stab failed gmin and source stepping at ss_cold. ngspice then dropped the held rail, so the first sens level started near 0 V and was reported as still far from settling, and stab had no operating point at all. The three decks set rshunt to 1 TOhm (about 1 pA a node), and their operating points converge at every corner.
 - **Board network left on the old core.** The rectifier change moved the pins' 1.0 V admittance from 53.8 kOhm to 64.8 kOhm (22.3 fF). The network was designed again for the most power into that load, 448 nH with a 45.9 fF board capacitor, although the old one lost only 0.04 dB.
-- **Limiter trips late on a slow ramp (not fixed).** The first cut's 20 nA Brokaw cell and its 17 MOhm tail took some 30 us to follow the rail, so the trip point rose by about 30 mV on a ramp of 1 mV/us. The cell now runs at about 77 nA a side, and the ramp has not been run again on it, so the item stays in the pending list. On the present cell, a scratch run with the rail forced up at 1 mV/us put the 10 uA point at 1.282, 1.305 and 1.256 V (tt, ss_cold, ff_hot) against 1.247, 1.250 and 1.241 V in the DC sweep, and the 1 mA point at 1.294, 1.317 and 1.273 V.
-- **Overshoot of a cold start at ss_cold.** With the repeated banks and the 16u/16u mirror, the clamp bench's cold start at ss_cold overshoots to 1.458 V at 1.25 us. The settled run at ss_cold ends at 1.2505 V, still falling by 0.60 mV/us. The mirror's gate (c2) carries some pF to sense and the cell's tens of nanoamperes cannot pull it away from sense while the rail rises by about 1.4 V/us, so the mirror stays off during the rise. Whether the shunt then turns on early or late depends on how fast q_unit pulls c1 down against c_track, which is late at -40 C. Scratch runs of the cold start alone: removing c_bypass left the overshoot unchanged, an 8u/8u mirror gave 1.389 V, and a 2u/2u mirror with 1.3 MOhm rhigh in each source gave 1.743 V, because the faster mirror lets c_bypass and c_track hold the shunt off as they were meant to on a rise (1.601 V with both removed). No fix is in the schematic yet. The main cause turned out to be the tap divider. The bases put about 0.45 pF below the tap, so with c_tap at 1.4 pF the tap sat at 0.75 to 0.77 of sense at high frequency against 0.82 at DC, with a tail of 6 to 9 us, which lifted the trip point by about 90 mV during a fast rise. c_tap is now 2.4 pF (40 um square), and the tap reads 0.83 to 0.86 of sense at 10 MHz over the corners. The cold start's highest rail is now 1.247, 1.241 and 1.250 V (clamp, tt, ss_cold, ff_hot).
-- **Limiter holds the rail low after a cold start.** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V. The same hold-down struck the whole circuit at -8 dBm: in a wake run at tt on that limiter the rail rose to 0.88 V at 3.7 us, fell to 0.54 V and pgood never rose. The mirror is now 2u/2u with 1.3 MOhm rhigh in each source, whose small gate follows the cell within about a microsecond; the resistors drop 0.1 V at 77 nA, about three times nVt, and carry the matching. c_bypass is removed (it held the shunt off on a rise and cost phase margin), 54 fF from c1 to vss (c_hold) lets the gain stage act as soon as the rail passes the trip point, and c_miller is 96 fF for 45 degrees at the knee on 200 pF (at 150 fF the shunt stayed on for microseconds after the rail fell below the trip). The rail over the last 0.5 us of the cold start is now 1.246, 1.239 and 1.245 V, and scratch runs with the real rectifier at -8 and 0 dBm fell nowhere by more than 3.6 mV.
-- **Shunt partly on during a rise (not fixed).** c1 still lags sense while the cell carries no current at a low rail, and c_hold adds to it. In scratch runs with the real rectifier the shunt drew 27 to 29 uA at a 0.70 to 0.75 V rail at -8 dBm (tt) and 80 to 140 uA from 0.75 V at 0 dBm, and the rail then climbed to the clamp in 7 to 14 us. It delays pgood at high power, and the wake bench reads the rail at pgood's edge.
-- **Limiter over the plan's 0.1 uA at 1.00 V (not fixed).** A DC sweep read 0.123, 0.063 and 0.247 uA at a 1.00 V rail (tt, ss_cold, ff_hot), nearly all of it the cell and its divider, and the same before the mirror change. Meeting 0.1 uA would mean a slower cell. The sens bench carries the limiter, so its figures include this current. limdc now prints the 1.00 V point.
+- **Limiter trips late on a slow ramp (not fixed).** The first cut's 20 nA Brokaw cell and its 17 MOhm tail took some 30 us to follow the rail, so the trip point rose by about 30 mV on a ramp of 1 mV/us. The cell now runs at about 77 nA a side, and the ramp has not been run again on it, so the item stays in the pending list. On the repaired limiter (below), a scratch run with the rail forced up at 1 mV/us put the 10 uA point at 1.282, 1.305 and 1.256 V (tt, ss_cold, ff_hot) against 1.247, 1.250 and 1.241 V in the DC sweep, and the 1 mA point at 1.294, 1.317 and 1.273 V.
 - **Thin-oxide switches overstressed at +5 dBm (not fixed).** The clamp bench now prints the largest |Vgs|, |Vgd| and |Vds| of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their |Vds| reaches 1.83 V and |Vgs| 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. The stress is not only a matter of overload. In a scratch run of the rectifier alone with the rail held at 1.3 V and -11 dBm available, gate to drain reached 2.06 V (PMOS) and 2.14 V (NMOS) at tt, 2.05 and 2.10 V at ss_cold, and 2.02 and 2.10 V at ff_hot. Each PMOS gate's low peak sits about 0.8 V under vrail and its swing is 0.85 of the pin swing, so the gate-drain peak rises about twice as fast as the rail. Below 1.65 V at a 1.32 V rail, the gate could swing only about 1.0 V peak to peak, which takes drive away at the sensitivity point. At +5 dBm about 0.8 mA peak flows through the switches and the switch nodes leave the rails (xp from -0.40 to 1.82 V on a 1.24 V rail), so |Vds| alone is over the rating.
 - **Three attempts at the thin-oxide stress (not fixed).** Each was run at tt on the clamp bench and sens, in scratch copies of the schematic. Gate capacitors of 3 um in place of 6 um gave 2.56 V of stress and -13.91 dBm. Four 0.5u/0.13u PMOS diodes clamping the PMOS gates to vrail and vss to the NMOS gates gave 2.54 V and -14.68 dBm, because the NMOS clamp raises that gate's DC level. Both together with an input shunt (3 um NMOS from each switch node to vss, keyed by a PMOS detector on the switch node's excursion above vrail) gave 2.05 V but fired on the cold start's charging current, so the rail peaked at 0.875 V at +5 dBm and sensitivity fell to -13.58 dBm. A shunt on the inputs must be keyed by the limiter's reference, not by the switch drop, which changes the limiter and the core's ports. The lv_stress row stays in the pending list with the rectifier unchanged.
 - **NWell of the NMOS gates' feedforward diodes forward biased at the sensitivity point (not fixed).** In the same held scratch runs at -14.4 dBm on a 1.0 V rail the NMOS gates reach -0.53 V at tt, so the NWell of each mp_feedforward_gn sits 0.53 V below the substrate for part of each cycle. The MOS models carry no well diode, so no bench shows the current. It stands in the pending list.
@@ -46,12 +42,25 @@ Rectifier and limiter
 - **Step too coarse.** A 30 ps step lost 23 mV of rail. sens and pce use 20 ps steps, 7 mV from a 5 ps run.
 - **pce run too long.** Gear at 20 ps steps took 24 minutes a run at tt with three other runs on the machine (30 minutes in the sign-off run). pce now integrates with the trapezoidal method at 40 ps steps, which took 14.1 minutes in the same conditions. On the first cut's netlists at tt it gave a peak PCE of 73.83% against 73.65% and a range of 7.29 dB against 7.31 dB. In a 0.8 us run near a 1.3 V rail, against a 5 ps gear run, it came within 3.2 mV of rail and 0.9% of pin power, where gear at 20 ps came within 2.1 mV and 0.03%. sens keeps gear at 20 ps. Only tt was compared.
 - **Limiter lags a rising rail under a steady carrier (not fixed).** pce reads each 0.25 dB level 0.5 us after its step, while the limiter takes tens of microseconds to settle. In scratch runs at tt on the first cut's netlists, each level from -13.0 to -12.0 dBm was started from its settled rail in the pce run (1.18 to 1.22 V) with the limiter at its DC state for that rail, and held 6 us. The rail rose to 1.213 V at -13.0 dBm, 1.253 V at -12.75 dBm and 1.322 and 1.345 V at -12.25 and -12.0 dBm, while the limiter drew at most 0.96 uA, where its DC sweep gives about 2 mA at 1.30 V. The cell does not follow a rail that rises by tens of millivolts, so the upper 80% crossing of pce is set by the limiter's response rather than its static window, and the levels were not held long enough to give a settled range. It stands in the pending list.
+- **Clamp read on a rising rail.** The first cut's clamp row took rail_max_v at the last step of a 12 us run while the rail still rose toward the static trip point. The clamp bench now adds a settled run, which starts from the limiter's static clamp at 1 mA (a preset current on the rail that hands over to the carrier within 20 ns), and rail_max_v is printed only when the rail's slope over its last 2 us is within 0.2 mV/us.
+- **Stab read one current and one crossing.** The first cut's stab bench fed 0.35 mA only and took the phase at the first unity crossing, and a loop of the wrong sign would have read 270 degrees and passed. The bench now runs at 22 uA, 0.35 mA and 1.6 mA (the shunt's knee, mid current and the most that +5 dBm delivers at ff_hot), and heron_wake.stab takes the worst phase over every unity crossing, with the phase followed from 0 degrees at the lowest frequency. pm_deg prints as failed unless the loop gain there exceeds 1 at a phase within 30 degrees of 0.
+
+Repaired limiter, not in the design
+-----------------------------------
+
+The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the 40 samples draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench its rail is still rising at the end of the settled run (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v prints as failed, and the cold start ends at 1.203, 1.171 and 1.200 V.
+
+A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
+
+- **Overshoot of a cold start at ss_cold.** With the repeated banks and the 16u/16u mirror, the clamp bench's cold start at ss_cold overshoots to 1.458 V at 1.25 us. The settled run at ss_cold ends at 1.2505 V, still falling by 0.60 mV/us. The mirror's gate (c2) carries some pF to sense and the cell's tens of nanoamperes cannot pull it away from sense while the rail rises by about 1.4 V/us, so the mirror stays off during the rise. Whether the shunt then turns on early or late depends on how fast q_unit pulls c1 down against c_track, which is late at -40 C. Scratch runs of the cold start alone: removing c_bypass left the overshoot unchanged, an 8u/8u mirror gave 1.389 V, and a 2u/2u mirror with 1.3 MOhm rhigh in each source gave 1.743 V, because the faster mirror lets c_bypass and c_track hold the shunt off as they were meant to on a rise (1.601 V with both removed). No fix is in the schematic yet. The main cause turned out to be the tap divider. The bases put about 0.45 pF below the tap, so with c_tap at 1.4 pF the tap sat at 0.75 to 0.77 of sense at high frequency against 0.82 at DC, with a tail of 6 to 9 us, which lifted the trip point by about 90 mV during a fast rise. c_tap is now 2.4 pF (40 um square), and the tap reads 0.83 to 0.86 of sense at 10 MHz over the corners. The cold start's highest rail is now 1.247, 1.241 and 1.250 V (clamp, tt, ss_cold, ff_hot).
+- **Limiter holds the rail low after a cold start.** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V. The same hold-down struck the whole circuit at -8 dBm: in a wake run at tt on that limiter the rail rose to 0.88 V at 3.7 us, fell to 0.54 V and pgood never rose. The mirror is now 2u/2u with 1.3 MOhm rhigh in each source, whose small gate follows the cell within about a microsecond; the resistors drop 0.1 V at 77 nA, about three times nVt, and carry the matching. c_bypass is removed (it held the shunt off on a rise and cost phase margin), 54 fF from c1 to vss (c_hold) lets the gain stage act as soon as the rail passes the trip point, and c_miller is 96 fF for 45 degrees at the knee on 200 pF (at 150 fF the shunt stayed on for microseconds after the rail fell below the trip). The rail over the last 0.5 us of the cold start is now 1.246, 1.239 and 1.245 V, and scratch runs with the real rectifier at -8 and 0 dBm fell nowhere by more than 3.6 mV.
+- **Shunt partly on during a rise.** c1 still lags sense while the cell carries no current at a low rail, and c_hold adds to it. In scratch runs with the real rectifier the shunt drew 27 to 29 uA at a 0.70 to 0.75 V rail at -8 dBm (tt) and 80 to 140 uA from 0.75 V at 0 dBm, and the rail then climbed to the clamp in 7 to 14 us. It delays pgood at high power, and the wake bench reads the rail at pgood's edge.
+- **Held pce levels.** Scratch runs of the pce deck at tt held one level each for 12 us from a 1.2 V rail on 10 pF. At -12.5 dBm the rail was 1.273 V at the end with 0.5 uA in the limiter, still falling by 1.7 mV/us, and at -12.25 dBm 1.277 V, still falling by 8.8 mV/us. At -11.75 dBm the rail reached 1.357 V at 4 us and 1.249 V at 12 us. Small overdrives of the cell settle over tens of microseconds, so the pce levels near the upper crossing were not settled even after 12 us.
+- **Over the plan's 0.1 uA at 1.00 V.** A DC sweep read 0.123, 0.063 and 0.247 uA at a 1.00 V rail (tt, ss_cold, ff_hot), nearly all of it the cell and its divider, and the same before the mirror change. Meeting 0.1 uA would mean a slower cell. The sens bench carries the limiter, so its figures include this current. limdc now prints the 1.00 V point.
 - **Trip point spread by mismatch.** The first cut had never been run under mismatch. The limdc bench with 20 samples at tt put the 10 uA knee anywhere from 1.115 to 1.378 V (59 mV sigma at -40 C, 68 mV at 85 C), and some samples drew 1.9 mA at 1.20 V. Two causes were of the same size. The kit draws one 10% emitter-area error for every HBT instance whatever its Nx, which alone gave 47 mV of sigma, and the 1u/4u mirror at 20 nA gave 38 mV. Each bank is now repeated (eight single-emitter q_unit, sixteen q_ptat of four emitters) and the mirror is 16u/16u. The sigma is now 13.5 mV at -40 C and 21 mV at 85 C (limdc, tt, 20 samples), and every sample draws at most 0.54 uA at 1.20 V and at least 1.96 mA at 1.30 V. With the degenerated 2u/2u mirror, limdc at tt over 20 samples puts the knee at 1.215 to 1.270 V at -40 C (sigma 15.2 mV) and 1.200 to 1.280 V at 85 C (21.9 mV), with at most 0.123 and 0.597 uA at 1.20 V and at least 2.27 and 1.98 mA at 1.30 V.
 - **Repeated banks saturated at 85 C.** At a quarter of the current density the unit HBTs' Vbe fell to about 0.4 V at 85 C, below the mirror's Vsg plus a saturation margin, so the unit bank saturated and the limiter drew 19 uA at 1.20 V at tt and 111 uA at ff_hot. The bases now sit on a tap at 0.82 of sense (r_top, r_bottom), which leaves each HBT about 0.45 V of Vce.
 - **Trip point moved with the resistor corners.** With rppd in R1 against the temperature slope, the knee spread by 66 mV between ss and ff at 25 C (44 mV of it from rppd against rhigh). Every resistor is rhigh now, R2/R1 is set where the cell's output is flat over -40 to 85 C, and the tap scales that output to the window. The knee lies between 1.243 and 1.255 V at tt, ss_cold and ff_hot, each at -40, 25 and 85 C.
 - **Loop phase past -360 degrees.** The tap's 3.6 MOhm source resistance and 0.5 pF of bases put a pole near 90 kHz into the loop, and the stab bench read the phase through -360 degrees with the gain still near 10 (margin -311 degrees at tt). c_tap (1.4 pF) across r_top makes the divider follow sense at every frequency. Over the three shunt currents and both loads the stab bench now reads a worst margin of 59.2 degrees at tt (0.35 mA, 10 pF), 63.4 at ss_cold (0.35 mA, 10 pF) and 49.9 at ff_hot (the knee current with 200 pF).
-- **Clamp read on a rising rail.** The first cut's clamp row took rail_max_v at the last step of a 12 us run while the rail still rose toward the static trip point. The clamp bench now adds a settled run, which starts from the limiter's static clamp at 1 mA (a preset current on the rail that hands over to the carrier within 20 ns), and rail_max_v is printed only when the rail's slope over its last 2 us is within 0.2 mV/us.
-- **Stab read one current and one crossing.** The first cut's stab bench fed 0.35 mA only and took the phase at the first unity crossing, and a loop of the wrong sign would have read 270 degrees and passed. The bench now runs at 22 uA, 0.35 mA and 1.6 mA (the shunt's knee, mid current and the most that +5 dBm delivers at ff_hot), and heron_wake.stab takes the worst phase over every unity crossing, with the phase followed from 0 degrees at the lowest frequency. pm_deg prints as failed unless the loop gain there exceeds 1 at a phase within 30 degrees of 0.
 
 Demodulator
 -----------
