@@ -63,6 +63,118 @@ The plan was reviewed before any circuit existed, from the requirements and the 
      - Runs per row are budgeted, trim takes at most 15 s a run, faults aim at clamp, iq, trim and LVS, and pce and wake get 60 minutes.
      - each bench's CPU time from the full sign-off run, against the bench table, in the README (exists)
 
+Review of the first cut
+-----------------------
+
+A second review read the first cut's netlists, benches, logs and measurement code after its sign-off run. Each line below is a case that the first cut passed without showing what its row claims, or a mode that no bench saw, with the fix now in the design and the run or row that covers it. R-13 to R-15 are the corners, mismatch runs and CI time that the review asked for alongside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - clamp read rail_max_v at the last step of a 12 us run while the rail was still rising toward the limiter's static trip point.
+     - clamp row unproven
+     - The clamp bench adds a settled run that starts from the static clamp at 1 mA, prints the rail's slope over its last 2 us, and prints rail_max_v as failed while the rail moves more than 0.2 mV/us. rail_max_v is the larger of the cold start's overshoot and the settled rail.
+     - clamp at every corner (rows clamp and clamp_cold_settle, both pending on the first cut's limiter)
+   * - R-2
+     - The limiter had never run under mismatch. One 10% emitter-area error for every HBT instance and a 1u/4u mirror spread its knee from 1.115 to 1.378 V over 20 samples.
+     - breaks the limiter window, clamp and pce_range
+     - Not fixed. A repaired limiter (repeated HBT banks, every resistor rhigh with a tap at 0.82 of sense, a 2u/2u mirror with 1.3 MOhm rhigh in each source) met the rows, but its shunt turned partly on below the window while the rail rose, so the first cut's limiter stays.
+     - limdc over 20 samples at -40 and 85 C, rows limiter_idle_mismatch and limiter_clamp_mismatch (pending)
+   * - R-3
+     - limiter_pm was read at one shunt current from an ideal source and at the first unity crossing only, so a loop of the wrong sign read 270 degrees.
+     - stability unproven
+     - stab runs at the knee (22 uA), 0.35 mA and 1.6 mA, each at 10 and 200 pF, takes the worst phase over every unity crossing, and fails unless the loop gain at low frequency exceeds 1 near 0 degrees.
+     - stab at every corner (row limiter_pm)
+   * - R-4
+     - The thin-oxide switches may be overstressed at +5 dBm.
+     - reliability
+     - The clamp bench prints |Vgs|, |Vgd| and |Vds| of every sg13_lv device in the core. Three attempts at tt did not bring the switches within 1.65 V without giving up sensitivity or starving the rail.
+     - clamp, row lv_stress (pending, with three attempts recorded)
+   * - R-5
+     - The slicing level sat at DC only on a picoampere anchor, so a long carrier left it at off, and when the carrier stopped the peak store dragged it below off and data stayed high for hundreds of microseconds. With no carrier, data was held low by the comparator's lean alone.
+     - breaks the data pin's idle state
+     - thr is the store of a half-scale detector of its own, held at DC by its diodes against a 6 nA sink, and idles on a floor above the envelope.
+     - demod_stop (rows demod_stop, demod_stop_carrier), demod_idle over 20 samples (rows demod_idle, demod_idle_mismatch), wake's carrier-off tail (row wake_data_off)
+   * - R-6
+     - pg_low_us came from a 10 ns grid, the decoder read one instant a chip, and pgood drove no load.
+     - glitches pass the wake rows
+     - wake writes every time step, a chip must hold its level from 0.3 to 0.95 of its length, and pgood and data drive kit inverters.
+     - wake at every corner; pytest cases of a 6 ns pgood drop and of data chattering inside off chips
+   * - R-7
+     - iq placed the four blocks alone, without the logic's buffers, the pull-downs or the output loads.
+     - iq read low
+     - iq runs heron_wake with the trim logic from a ramped rail and keeps the split per block.
+     - iq (row iq)
+   * - R-8
+     - The trim bench fed the logic an ideal sine clock and pins past the macro's pull-downs, no test held the deck's temperatures or fuse order, and ib_demod drove a diode.
+     - the trim rows rest on ideal drive
+     - clk, rst_n and start come through 1 kOhm with 10 ns edges, pytest checks the deck writer's temperatures and fuse order, and the demodulator loads ib_demod in trim and start.
+     - trim at every corner and over 40 samples; tests/test_trim.py
+   * - R-9
+     - pce read the levels near its upper crossing 0.5 us after each step, while the limiter took tens of microseconds to settle.
+     - pce_range read on a moving limiter
+     - Not fixed. Levels held 12 us on the repaired limiter had not settled, and with the first cut's limiter and the present demodulator pce at ff_hot finds the rail still creeping at -12 dBm and gives no figure.
+     - pce at every corner; pce_upper_settled in the pending list
+   * - R-10
+     - sens carried a level up to 0.2 V toward its settled rail.
+     - an unsettled level passes
+     - sens carries at most 40 mV and pce at most 0.1 V.
+     - sens and pce at every corner; pytest of the carry limit
+   * - R-11
+     - The leaf schematics were typed out by a shared schematic writer.
+     - the design's source unreadable
+     - Every .sch is its own source with the reasons beside the devices.
+     - make netlists in CI
+   * - R-12
+     - The departure from a diode-stack sense rested on the 55 mV process spread, which a gain stage could absorb.
+     - decision unsupported
+     - A plain two-diode stack with the same gain stage and shunt was run at ss_cold and ff_hot: its 10 uA knee lay at 1.303 and 0.667 V.
+     - design notes (Diode-stack sense) and the README
+   * - R-13
+     - No block had run at the crossings that the specification's ranges allow.
+     - corners unproven
+     - `make crossings` runs the shortest benches at ff_hot_low, ff_passive_wcs and ss_passive_bcs.
+     - design notes (Crossings)
+   * - R-14
+     - The mismatch rows needed fixed-seed runs in CI.
+     - matching unproven
+     - pg_threshold_mismatch, limiter_idle_mismatch, limiter_clamp_mismatch and demod_idle_mismatch run in CI with 20 samples.
+     - signoff run
+   * - R-15
+     - The first full sign-off took 36 to 45 minutes against the 30-minute aim, bounded by wake and pce.
+     - misses the CI aim
+     - Not met. pce moved to trapezoidal steps of 40 ps (14 minutes a run at tt). The wake run stays at 31 to 40 CPU-minutes, bounded by loading 193 PSP transistors at 70 ps steps, and no step, tolerance or solver change held the deck's accuracy with a real gain.
+     - ci_time and wake_run_time in the pending list
+
+The second review of the plan brought two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - A gain stage supplied from vrail leaves a second loop closed when stab opens sense, so limiter_pm can pass on a ringing loop.
+     - stability unproven
+     - The cell and the gain stage run from sense and only the shunt's drain sits on vrail, so opening sense opens every loop. The first cut was already built so.
+     - stab (row limiter_pm)
+   * - SR-2
+     - A slicing level at the mean of the on store and the off replica passes below off once the on store decays, so data goes high with no carrier.
+     - breaks the data pin's idle state
+     - As R-5.
+     - demod_stop, demod_idle and wake_data_off
+
 Review checks
 -------------
 
