@@ -95,7 +95,7 @@ A second review read the first cut's netlists, benches, logs and measurement cod
    * - R-4
      - The thin-oxide switches may be overstressed at +5 dBm.
      - reliability
-     - The clamp bench prints |Vgs|, |Vgd| and |Vds| of every sg13_lv device in the core. Three attempts at tt did not bring the switches within 1.65 V without giving up sensitivity or starving the rail.
+     - The clamp bench prints the largest Vgs, Vgd and Vds of every sg13_lv device in the core. Three attempts at tt did not bring the switches within 1.65 V without giving up sensitivity or starving the rail.
      - clamp, row lv_stress (pending, with three attempts recorded)
    * - R-5
      - The slicing level sat at DC only on a picoampere anchor, so a long carrier left it at off, and when the carrier stopped the peak store dragged it below off and data stayed high for hundreds of microseconds. With no carrier, data was held low by the comparator's lean alone.
