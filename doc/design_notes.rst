@@ -35,7 +35,7 @@ Rectifier and limiter
 - **Operating point lost at ss_cold.** With the switch nodes floating between two off switches at idle, the operating points of sens, pce and stab failed gmin and source stepping at ss_cold. ngspice then dropped the held rail, so the first sens level started near 0 V and was reported as still far from settling, and stab had no operating point at all. The three decks set rshunt to 1 TOhm (about 1 pA a node), and their operating points converge at every corner.
 - **Board network left on the old core.** The rectifier change moved the pins' 1.0 V admittance from 53.8 kOhm to 64.8 kOhm (22.3 fF). The network was designed again for the most power into that load, 448 nH with a 45.9 fF board capacitor, although the old one lost only 0.04 dB.
 - **Limiter trips late on a slow ramp (not fixed).** The first cut's 20 nA Brokaw cell and its 17 MOhm tail took some 30 us to follow the rail, so the trip point rose by about 30 mV on a ramp of 1 mV/us. The cell now runs at about 77 nA a side, and the ramp has not been run again on it, so the item stays in the pending list. On the repaired limiter (below), a scratch run with the rail forced up at 1 mV/us put the 10 uA point at 1.282, 1.305 and 1.256 V (tt, ss_cold, ff_hot) against 1.247, 1.250 and 1.241 V in the DC sweep, and the 1 mA point at 1.294, 1.317 and 1.273 V.
-- **Thin-oxide switches overstressed at +5 dBm (not fixed).** The clamp bench now prints the largest largest absolute Vgs, Vgd and Vds of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their Vds reaches 1.83 V and Vgs 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. The stress is not only a matter of overload. In a scratch run of the rectifier alone with the rail held at 1.3 V and -11 dBm available, gate to drain reached 2.06 V (PMOS) and 2.14 V (NMOS) at tt, 2.05 and 2.10 V at ss_cold, and 2.02 and 2.10 V at ff_hot. Each PMOS gate's low peak sits about 0.8 V under vrail and its swing is 0.85 of the pin swing, so the gate-drain peak rises about twice as fast as the rail. Below 1.65 V at a 1.32 V rail, the gate could swing only about 1.0 V peak to peak, which takes drive away at the sensitivity point. At +5 dBm about 0.8 mA peak flows through the switches and the switch nodes leave the rails (xp from -0.40 to 1.82 V on a 1.24 V rail), so |Vds| alone is over the rating.
+- **Thin-oxide switches overstressed at +5 dBm (not fixed).** The clamp bench now prints the largest absolute Vgs, Vgd and Vds of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their Vds reaches 1.83 V and Vgs 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. The stress is not only a matter of overload. In a scratch run of the rectifier alone with the rail held at 1.3 V and -11 dBm available, gate to drain reached 2.06 V (PMOS) and 2.14 V (NMOS) at tt, 2.05 and 2.10 V at ss_cold, and 2.02 and 2.10 V at ff_hot. Each PMOS gate's low peak sits about 0.8 V under vrail and its swing is 0.85 of the pin swing, so the gate-drain peak rises about twice as fast as the rail. Below 1.65 V at a 1.32 V rail, the gate could swing only about 1.0 V peak to peak, which takes drive away at the sensitivity point. At +5 dBm about 0.8 mA peak flows through the switches and the switch nodes leave the rails (xp from -0.40 to 1.82 V on a 1.24 V rail), so Vds alone is over the rating.
 - **Three attempts at the thin-oxide stress (not fixed).** Each was run at tt on the clamp bench and sens, in scratch copies of the schematic. Gate capacitors of 3 um in place of 6 um gave 2.56 V of stress and -13.91 dBm. Four 0.5u/0.13u PMOS diodes clamping the PMOS gates to vrail and vss to the NMOS gates gave 2.54 V and -14.68 dBm, because the NMOS clamp raises that gate's DC level. Both together with an input shunt (3 um NMOS from each switch node to vss, keyed by a PMOS detector on the switch node's excursion above vrail) gave 2.05 V but fired on the cold start's charging current, so the rail peaked at 0.875 V at +5 dBm and sensitivity fell to -13.58 dBm. A shunt on the inputs must be keyed by the limiter's reference, not by the switch drop, which changes the limiter and the core's ports. The lv_stress row stays in the pending list with the rectifier unchanged.
 - **NWell of the NMOS gates' feedforward diodes forward biased at the sensitivity point (not fixed).** In the same held scratch runs at -14.4 dBm on a 1.0 V rail the NMOS gates reach -0.53 V at tt, so the NWell of each mp_feedforward_gn sits 0.53 V below the substrate for part of each cycle. The MOS models carry no well diode, so no bench shows the current. It stands in the pending list.
 - **Diode-stack sense, for comparison.** A plain stack was run once, DC only, outside CI (a scratch deck): rhigh of about 10 MOhm from sense into two diode-connected sg13_lv_nmos (0.15u/10u) to vss, driving the same gain stage and shunt. Its 10 uA knee lies at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot. It draws 0.11 uA at 1.20 V and 0.93 uA at 1.30 V at ss_cold, and 2.0 mA at 1.20 V and 2.4 mA at 1.30 V at ff_hot. The 0.64 V between the two corners is six times the 0.1 V window, so no centring of a stack fits it, whereas the bandgap cell's knee stays within 1.243 to 1.255 V.
