@@ -85,6 +85,6 @@ Whole circuit
 - **Wake run far too slow.** With gear at reltol 1e-4, the first microsecond of the whole circuit took 192 s of CPU (39,280 accepted and 20,757 rejected steps), and power_good with its 152 rhigh units carried over half of the load time. The wake bench now integrates with the trapezoidal method at reltol 1e-3 and steps of at most 70 ps, which took no rejected step and kept the charging rail within 2% of the gear result, and the rhigh runs between power_good's taps are single instances whose lengths carry the inner heads (the tap ratios moved by less than 0.002% in a DC check at 25 C).
 - **Decoder blind to glitches.** The Manchester decoder read data at one instant a chip, so data that chattered high for 300 ns inside every off chip still decoded as 10110010 with no error. A chip now needs its level at every time step from 0.3 to 0.95 of its length, which leaves room for the comparator's 200 ns, and the chattering waveform is a test case (eight bit errors).
 - **Short pgood drops lost.** The wake deck wrote its waveforms on a 10 ns grid, so a 6 ns drop of pgood could fall between two points and read as 0 us low. The deck now writes every time step, and a 6 ns drop is a test case.
-- **No check once the carrier stops.** The pattern ended with the carrier on, so a slicing level that crossed the off level after the carrier stopped would have driven data high unseen. The carrier now stops after the pattern's last chip, the run goes on until pgood falls, and data's high time from 200 ns after the carrier's last edge until then is held to 0 by a row of our own (wake_data_off).
+- **No check once the carrier stops.** The pattern ended with the carrier on, so a slicing level that crossed the off level after the carrier stopped would have driven data high unseen. The carrier now stops after the pattern's last chip, the run goes on until pgood falls, and data's high time from 200 ns after the carrier's last edge until then is held to 0 by a row of our own (wake_data_off). With the half-scale demodulator and the first cut's limiter, the wake bench read 0 bit errors, pgood never low during the pattern and data never high after the carrier stopped at tt, ss_cold and ff_hot; pgood fell 7.2, 8.2 and 5.3 us after the carrier's last edge, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V. Each run took about 36 CPU-minutes with the three on the machine.
 - **iq without the logic.** The iq bench placed the four blocks alone, so the trim logic's output stages, the test-pin pull-downs and the output loads were not counted. It now runs heron_wake with the trim logic from a rail ramped up from 0 V, which starts the bias and the latches as in use, reads the total from 150 to 200 us, and prints no figure when that differs from the 100 to 150 us average by more than 1%. A second copy of the blocks, each on its own ammeter, gives the split. At tt the total read 0.902 uA (core 0.174, bias 0.195, power_good 0.252, demodulator 0.278, and 0.004 uA for the rest), on the limiter and demodulator netlists of that hour.
 - **Wake run time, profiled.** Two microseconds of the wake deck at tt took 90 s of CPU, of which 81 s was device loading. Every step sits on the 70 ps limit and takes 3.4 Newton iterations, and each of the 193 PSP transistors costs about 4 us an iteration, so the count of transistors sets the time. power_good holds 93 of them (75 in the tap and hysteresis switches, which do not switch during a wake) and the trim logic's ten output buffers held 40. The other candidates gained little. KLU, the solver, cut factoring from about 2.4 to 2.1 s a microsecond out of some 45 s. vntol 1e-5 and reltol 3e-3 each removed under 2% of the iterations. The XSPICE bridges and Icarus cost about 4%, and the 25 storage units add 25 of 960 equations. Steps of up to 100 ps took 16% less time but put the rail 1.9 to 2.9% below a gear run at reltol 1e-4, outside the deck's 2%, while 70 ps stayed within 0.5% of it over the first 4.9 us, so the step limit is kept. The trim logic now drives through inverters with the bridge inverted, which removes 20 transistors.
