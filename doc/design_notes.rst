@@ -52,7 +52,7 @@ The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and
 
 A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
 
-Six more arrangements were run on the repaired limiter to keep its shunt off during a rise, each in scratch decks at tt with the real rectifier, 200 pF and 100 kOhm from a cold start at -8 dBm (8 us), and stab's deck at ff_hot with 200 pF. None met the rise, the knee's phase margin and the overshoot together, and none is in the design.
+Seven more arrangements were run on the repaired limiter to keep its shunt off during a rise, each in scratch decks at tt with the real rectifier, 200 pF and 100 kOhm from a cold start at -8 dBm (8 us), and stab's deck at ff_hot with 200 pF. None met the rise, the knee's phase margin and the overshoot together, and none is in the design.
 
 - A pull-down resistor on the shunt's gate (rhigh, 2 and 5 MOhm): 17.7 and 22.9 uA at a 0.73 to 0.74 V rail. The gain stage still sees c1 some 0.35 V below sense and sources 0.2 uA into the gate.
 - c_hold removed, with the 5 MOhm pull-down, also with c_track at 96 fF or c_miller at 54 fF: at most 3.2 uA below 1.27 V, but the rail overshot to 1.351, 1.432 and 1.407 V at -8 dBm, and the knee's margin fell to 36.6 and 30.0 degrees.
@@ -60,8 +60,11 @@ Six more arrangements were run on the repaired limiter to keep its shunt off dur
 - The gain stage fed through a mirror of four times the cell's current: the shunt never turned on, and the rail passed 1.51 V.
 - The gain stage compared with a replica of the mirror's diode (the gate pulled down by 20 to 100 times the replica's current): the DC window held (knee 1.245 to 1.250 V at the three corners, 1.79 to 1.98 mA at 1.30 V), but 6.6 to 24 uA still flowed at 0.72 to 0.76 V because c1 lags c2 by more than the offset, and the knee's margin fell to 27.9 to 47.3 degrees (21 to 37 degrees with c_hold from c1 to c2).
 - A lock-out that holds the gate low until the mirrored cell current through 10 MOhm turns on an NMOS: it let go at a 0.63 V rail at tt, 0.87 V at ss_cold and below 0.55 V at ff_hot, because a threshold device's spread over temperature is wider than the gap between the rise and the trip point.
+- A lock-out keyed by the cell's own current ratio: one more unit HBT on the cell's emitters, loaded by a 1:16 copy of the mirror, enables the gain stage through a series PMOS and releases a pull-down on the gate. In DC it let go at 0.90 to 0.95 V (tt), 1.00 to 1.05 V (ss_cold) and 0.85 to 0.90 V (ff_hot), with the knee at 1.249 to 1.250 V and 1.87 to 2.29 mA at 1.30 V, but its own node, fed by a few nanoamperes, lagged the rising rail like c1 (0.38 V at a 0.76 V rail), so 8 to 22 uA still flowed at 0.76 to 0.87 V, and the knee's margin at ff_hot fell to 45.0 degrees. Tying that node to sense with a capacitor would hold the lock through the fast rise at +5 dBm.
 
 The cause is the same in all of them: the knee's margin on 200 pF needs the dominant pole on c1 against vss (c_hold with c_miller, about 150 fF), and a cell that carries a few nanoamperes at a low rail cannot slew that node with the rail. Every measure that keeps c1 with the rail costs the margin or lets the rail overshoot at -8 dBm. A faster cell would need more current than the plan's 0.1 uA at 1.00 V.
+
+A probe of the repaired limiter's loop at the knee (stab's deck with the internal nodes saved, ff_hot, 200 pF, 22 uA fed) shows why. At low frequency the stages give 6.9 from tap to c1, 8.2 from c1 to the gate and 10.9 from the gate to the rail (loop gain 501), with the cell's pole near 3 kHz. From 100 kHz up, c1 follows only 0.73 to 0.83 of sense's swing, in phase, because c_hold holds the rest against vss, so about a fifth of the rail's swing reaches mp_gain between source and gate: a common-gate path from the rail to the shunt's gate that bypasses the cell. This path lifts the phase from -145 degrees at 100 kHz to -111 degrees at 300 kHz and gives the knee its margin. During a rise it is the same path that turns the shunt on, so the rise shunt and the knee's margin come from one mechanism in this topology, and the next design has to give the knee its phase some other way.
 
 - **Overshoot of a cold start at ss_cold.** With the repeated banks and the 16u/16u mirror, the clamp bench's cold start at ss_cold overshoots to 1.458 V at 1.25 us. The settled run at ss_cold ends at 1.2505 V, still falling by 0.60 mV/us. The mirror's gate (c2) carries some pF to sense and the cell's tens of nanoamperes cannot pull it away from sense while the rail rises by about 1.4 V/us, so the mirror stays off during the rise. Whether the shunt then turns on early or late depends on how fast q_unit pulls c1 down against c_track, which is late at -40 C. Scratch runs of the cold start alone: removing c_bypass left the overshoot unchanged, an 8u/8u mirror gave 1.389 V, and a 2u/2u mirror with 1.3 MOhm rhigh in each source gave 1.743 V, because the faster mirror lets c_bypass and c_track hold the shunt off as they were meant to on a rise (1.601 V with both removed). No fix is in the schematic yet. The main cause turned out to be the tap divider. The bases put about 0.45 pF below the tap, so with c_tap at 1.4 pF the tap sat at 0.75 to 0.77 of sense at high frequency against 0.82 at DC, with a tail of 6 to 9 us, which lifted the trip point by about 90 mV during a fast rise. c_tap is now 2.4 pF (40 um square), and the tap reads 0.83 to 0.86 of sense at 10 MHz over the corners. The cold start's highest rail is now 1.247, 1.241 and 1.250 V (clamp, tt, ss_cold, ff_hot).
 - **Limiter holds the rail low after a cold start.** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V. The same hold-down struck the whole circuit at -8 dBm: in a wake run at tt on that limiter the rail rose to 0.88 V at 3.7 us, fell to 0.54 V and pgood never rose. The mirror is now 2u/2u with 1.3 MOhm rhigh in each source, whose small gate follows the cell within about a microsecond; the resistors drop 0.1 V at 77 nA, about three times nVt, and carry the matching. c_bypass is removed (it held the shunt off on a rise and cost phase margin), 54 fF from c1 to vss (c_hold) lets the gain stage act as soon as the rail passes the trip point, and c_miller is 96 fF for 45 degrees at the knee on 200 pF (at 150 fF the shunt stayed on for microseconds after the rail fell below the trip). The rail over the last 0.5 us of the cold start is now 1.246, 1.239 and 1.245 V, and scratch runs with the real rectifier at -8 and 0 dBm fell nowhere by more than 3.6 mV.
