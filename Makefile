@@ -48,11 +48,15 @@ checks: build
 	signoff sim bench/review.toml trimcheck limdc demod -j 8 --out build/review
 
 # CROSSINGS
-# Each block's shortest bench once at the corners beyond the sign-off's three, outside CI.
-CROSSING_BENCHES = start trim limdc stab clamp sens demod
+# Each block's shortest bench once at the corners beyond the sign-off's three, outside CI. sens, clamp and stab
+# never force the rail, so the low-rail corner does not apply to them.
+CROSSING_BENCHES = start trim limdc demod demod_stop demod_idle
+CROSSING_BENCHES_RF = stab clamp sens
 crossings: build
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ff_passive_wcs,ss_passive_bcs --samples 0 \
 	  -j 8 --out build/crossings
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES_RF) --corner ff_passive_wcs,ss_passive_bcs --samples 0 \
+	  -j 8 --out build/crossings_rf
 
 # CHECKS
 test: build

@@ -70,6 +70,7 @@ A probe of the repaired limiter's loop at the knee (stab's deck with the interna
 - **Limiter holds the rail low after a cold start.** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V. The same hold-down struck the whole circuit at -8 dBm: in a wake run at tt on that limiter the rail rose to 0.88 V at 3.7 us, fell to 0.54 V and pgood never rose. The mirror is now 2u/2u with 1.3 MOhm rhigh in each source, whose small gate follows the cell within about a microsecond; the resistors drop 0.1 V at 77 nA, about three times nVt, and carry the matching. c_bypass is removed (it held the shunt off on a rise and cost phase margin), 54 fF from c1 to vss (c_hold) lets the gain stage act as soon as the rail passes the trip point, and c_miller is 96 fF for 45 degrees at the knee on 200 pF (at 150 fF the shunt stayed on for microseconds after the rail fell below the trip). The rail over the last 0.5 us of the cold start is now 1.246, 1.239 and 1.245 V, and scratch runs with the real rectifier at -8 and 0 dBm fell nowhere by more than 3.6 mV.
 - **Shunt partly on during a rise.** c1 still lags sense while the cell carries no current at a low rail, and c_hold adds to it. In scratch runs with the real rectifier the shunt drew 27 to 29 uA at a 0.70 to 0.75 V rail at -8 dBm (tt) and 80 to 140 uA from 0.75 V at 0 dBm, and the rail then climbed to the clamp in 7 to 14 us. It delays pgood at high power, and the wake bench reads the rail at pgood's edge.
 - **pce unread at ff_hot with the present demodulator (not fixed).** With the first cut's limiter and the half-scale demodulator, pce at ff_hot found the rail at -12 dBm still creeping (1.1735 V in the first window, 1.1750 V in the second) while the hold capacitor's current stayed at 87 nA in both, so the level could not be carried to its settled rail and the bench gave no figure. tt read 73.26% and 7.62 dB, ss_cold 74.69% and 6.69 dB. On the first cut's demodulator the same limiter gave 67.88% and 7.94 dB at ff_hot.
+- **sens unread at tt with the present demodulator (not fixed).** In the `.ci/run` of 552d060, sens at tt stepped down from -13.2 dBm with the rail preset near 1.17 V. At -13.2 dBm the rail read 1.1852 and 1.1819 V in the level's two windows with 0.18 and 0.17 uA leaving the hold capacitor, so the level's own line put its settled rail 69 mV lower, past the 40 mV that sens trusts, and the bench gave no figure. The first cut's limiter is still moving at that rail. ss_cold read -14.41 dBm and ff_hot -14.23 dBm; on the first cut's demodulator tt had read -14.39 dBm.
 - **Held pce levels.** Scratch runs of the pce deck at tt held one level each for 12 us from a 1.2 V rail on 10 pF. At -12.5 dBm the rail was 1.273 V at the end with 0.5 uA in the limiter, still falling by 1.7 mV/us, and at -12.25 dBm 1.277 V, still falling by 8.8 mV/us. At -11.75 dBm the rail reached 1.357 V at 4 us and 1.249 V at 12 us. Small overdrives of the cell settle over tens of microseconds, so the pce levels near the upper crossing were not settled even after 12 us.
 - **Over the plan's 0.1 uA at 1.00 V.** A DC sweep read 0.123, 0.063 and 0.247 uA at a 1.00 V rail (tt, ss_cold, ff_hot), nearly all of it the cell and its divider, and the same before the mirror change. Meeting 0.1 uA would mean a slower cell. The sens bench carries the limiter, so its figures include this current. limdc now prints the 1.00 V point.
 - **Trip point spread by mismatch.** The first cut had never been run under mismatch. The limdc bench with 20 samples at tt put the 10 uA knee anywhere from 1.115 to 1.378 V (59 mV sigma at -40 C, 68 mV at 85 C), and some samples drew 1.9 mA at 1.20 V. Two causes were of the same size. The kit draws one 10% emitter-area error for every HBT instance whatever its Nx, which alone gave 47 mV of sigma, and the 1u/4u mirror at 20 nA gave 38 mV. Each bank is now repeated (eight single-emitter q_unit, sixteen q_ptat of four emitters) and the mirror is 16u/16u. The sigma is now 13.5 mV at -40 C and 21 mV at 85 C (limdc, tt, 20 samples), and every sample draws at most 0.54 uA at 1.20 V and at least 1.96 mA at 1.30 V. With the degenerated 2u/2u mirror, limdc at tt over 20 samples puts the knee at 1.215 to 1.270 V at -40 C (sigma 15.2 mV) and 1.200 to 1.280 V at 85 C (21.9 mV), with at most 0.123 and 0.597 uA at 1.20 V and at least 2.27 and 1.98 mA at 1.30 V.

@@ -31,35 +31,45 @@ Every leaf schematic is its own source and carries the reason for each size besi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit c81c911 in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout although their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit 552d060 in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused a level that had not settled; such a row fails and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sensitivity | at most -12 dBm | -14.39 | -14.52 | -14.17 | met on the schematic |
-| sensitivity_stretch | at most -14 dBm | -14.39 | -14.52 | -14.17 | met on the schematic (stretch) |
-| pce_peak | at least 45% | 73.8 | 74.5 | 67.9 | met on the schematic |
-| pce_range | at least 5 dB | 7.29 | 6.69 | 7.94 | met on the schematic |
-| pce_range_stretch | at least 8 dB | 7.29 | 6.69 | 7.94 | missed (stretch) |
-| clamp | at most 1.32 V | 1.244 | 1.212 | 1.226 | met |
+| sensitivity | at most -12 dBm | no figure | -14.41 | -14.23 | open: at tt the sens run's top level sits on the first cut's moving limiter |
+| sensitivity_stretch | at most -14 dBm | no figure | -14.41 | -14.23 | stretch, as sensitivity |
+| pce_peak | at least 45% | 73.26 | 74.69 | no figure | open: at ff_hot the -12 dBm level is still moving |
+| pce_range | at least 5 dB | 7.62 | 6.69 | no figure | open, as pce_peak |
+| pce_range_stretch | at least 8 dB | 7.62 | 6.69 | no figure | missed (stretch) |
+| clamp | at most 1.32 V | failed: still rising | failed: still rising | failed: still rising | open: the settled run ends at 1.258, 1.215 and 1.231 V, rising 2.68, 2.66 and 1.26 mV/us; the cold start peaks at 1.207, 1.174 and 1.203 V |
 | pg_threshold | 0.9215 to 0.9785 V | 0.9453 | 0.9449 | 0.9463 | met |
-| pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9413 to 0.9523 (tt, 20 samples each at -40 and 85 C) | | | met |
-| pg_untrimmed | reported | 0.9552 | 0.9547 | 0.9563 | reported (stretch) |
-| pg_untrimmed_sigma | reported | 2.80 mV (tt, 20 samples) | | | reported (stretch) |
+| pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9426 to 0.9527 (tt, 20 samples each at -40 and 85 C) | | | met |
+| pg_untrimmed | reported | 0.9551 | 0.9547 | 0.9562 | reported (stretch) |
+| pg_untrimmed_sigma | reported | 3.29 mV (tt, 20 samples) | | | reported (stretch) |
 | wake_tt | 0 bit errors | 0 | | | met |
 | wake | 0 bit errors | 0 | 0 | 0 | met |
 | wake_pg_tt | 0 us low | 0 | | | met |
 | wake_pg | 0 us low | 0 | 0 | 0 | met |
-| iq | at most 2.0 uA | 0.749 | | | met |
-| limiter_pm | at least 45 deg | 59.7 | 62.0 | 59.0 | met |
+| iq | at most 2.0 uA | 0.809 | | | met |
+| limiter_pm | at least 45 deg | 59.7 | 61.9 | 57.9 | met (worst of 22 uA, 0.35 mA and 1.6 mA, each at 10 and 200 pF) |
 | startup | at most 20 us | 1.17 | 1.71 | 0.54 | met |
 | startup_bias | at least 10 nA | 45.1 | 23.4 | 95.4 | met |
-| model_agreement | within 0.75 dB | | | | pending, no model yet |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | pending, no bench yet |
-| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | | | | pending, no flow yet |
+| model_agreement | within 0.75 dB | | | | open, no model yet |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | open, no bench yet |
+| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | | | | open, no flow yet |
 | pg_hysteresis (our own) | at least 60 mV | 75.1 | 77.1 | 72.6 | met |
-| wake_pg_rail (our own) | at least 0.9215 V | 1.110 | 1.189 | 1.054 | met |
+| wake_pg_rail (our own) | at least 0.9215 V | 1.108 | 1.192 | 1.054 | met |
+| wake_data_off (our own) | 0 us | 0 | 0 | 0 | met |
+| clamp_cold_settle (our own) | at least 1.20 V | 1.203 | 1.171 | 1.200 | open: missed at ss_cold, 1.19971 V at ff_hot |
+| lv_stress (our own) | at most 1.65 V | 2.745 | 2.746 | 2.616 | open, three attempts recorded |
+| limiter_idle_mismatch (our own) | at most 3 uA | 0.024 to 1928 (tt, 20 samples each at -40 and 85 C) | | | open: 10 of 40 samples over |
+| limiter_clamp_mismatch (our own) | at least 1.5 mA | 0.029 to 2385 uA (tt, 20 samples each at -40 and 85 C) | | | open: 15 of 40 samples under |
+| demod_stop, demod_stop_carrier (our own) | 0 us | 0 | 0 | 0 | met |
+| demod_idle (our own) | 0 us | 0 | 0 | 0 | met |
+| demod_idle_mismatch (our own) | 0 us | 0 in all 20 samples (tt) | | | met |
 
-iq splits into 0.038 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good and 0.264 uA for the demodulator. The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
+iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
+
+The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, which is why clamp, clamp_cold_settle, sensitivity at tt and pce at ff_hot have no passing figure, and its single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose; the design notes record it and seven more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
 
 ## Building and testing
 
@@ -76,23 +86,26 @@ While designing, one bench at one corner is run with `signoff sim signoff/heron_
 
 ## Benches
 
-Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit dbdc79a, the first full sign-off, taken from its run folder's file times while eight runs shared the eight cores, so they stand close to CPU time. The plan's figure is its CPU time a run.
+Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit 552d060, taken from its run folders' file times. For its first ten minutes eight runs shared the eight cores. From 36 minutes in, five runs of `make crossings` outside CI shared the machine with the three wake runs, which took 41 to 43 minutes there; in the `.ci/run` of 119df0a, with the same netlists and less load at the end, the longest wake run took 33.9 minutes. The plan's figure is its CPU time a run; the benches marked as our own have none.
 
 | Bench | Runs | Longest run | All runs | Plan, a run |
 |---|---|---|---|---|
-| sens | 3 | 7.4 min | 22 min | 5 min |
-| pce | 3 | 29.6 min | 88 min | 15 min |
-| clamp | 3 | 4.3 min | 12 min | 3 min |
-| trim (command) | 63 | 10 s | 7.2 min | 15 s |
-| wake | 3 | 36.4 min | 105 min | 15 min |
-| iq | 1 | 6 s | 6 s | 1 min |
-| stab | 6 | 0.5 s | 3 s | 10 s |
-| start | 12 | 7 s | 48 s | 1 min |
+| sens | 3 | 6.2 min | 18.3 min | 5 min |
+| pce | 3 | 15.3 min | 44.1 min | 15 min |
+| clamp | 3 | 5.0 min | 14.9 min | 3 min |
+| trim (command) | 63 | 17 s | 16.5 min | 15 s |
+| wake | 3 | 43.3 min | 128 min | 15 min |
+| iq | 1 | 11 s | 11 s | 1 min |
+| stab | 6 | 1 s | 4 s | 10 s |
+| start | 12 | 8 s | 53 s | 1 min |
+| limdc (our own) | 40 | 1 s | 7 s | |
+| demod_stop (our own) | 3 | 1.4 min | 4.0 min | |
+| demod_idle (our own) | 23 | 3 s | 47 s | |
 
-The sign-off took 2,685 s for its benches and 8 s for the planted fault, about 236 CPU-minutes in all. The plan's times for pce and wake are off by two or more and those for sens and clamp by about 1.4 to 1.5. The whole run is bounded by the longest wake run, so CI takes some 45 minutes against the aim of 30. pce has since moved to trapezoidal steps of 40 ps, which took 14.1 minutes at tt with three other runs on the machine. The `.ci/run` of c81c911 took 79 minutes wall, its spec check 4,704 s, while four to six other simulations shared the machine, so its times are not a measure of CI.
+The `.ci/run` took 3,227 s (53.8 minutes) wall: 3,189 s for the benches, 26 s for the planted fault, about 228 CPU-minutes in all. The whole run is bounded by the wake runs, which start some ten minutes in because signoff starts runs in the order of the rows, so CI misses its aim of 30 minutes wall with the longest run under 20. The plan's times for wake are off by more than two and those for sens, clamp and trim by 1.2 to 1.7. ci_time and wake_run_time in signoff/pending carry this.
 
 ## Departures and open items
 
-- The limiter senses the rail with an HBT bandgap cell (npn13G2 with rppd and rhigh) in place of the MOS diode stack that the specification describes. A MOS threshold moves by about 55 mV between ss and ff, which no MOS stack can fit into the 1.20 to 1.30 V window.
+- The limiter senses the rail with an HBT bandgap cell (npn13G2 with rppd and rhigh) in place of the MOS diode stack that the specification describes. A plain two-diode stack driving the same gain stage and shunt, run once in DC outside CI, put its 10 uA knee at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot: a spread of 0.64 V, six times the 1.20 to 1.30 V window, which a gain stage does not remove. The first cut's bandgap cell draws at most 0.68 uA at 1.20 V and at least 1.86 mA at 1.30 V at tt, ss_cold and ff_hot (limdc, without mismatch).
 - The limiter's trip point rises by about 30 mV on a slow rail ramp of 1 mV/us, because its 20 nA cell takes some 30 us to follow. No row sees it, and it stands in signoff/pending.
-- Every row is judged on the schematic. The drawn core, the model, trim_sar's own bench and flow, the datasheet and the crossing runs are not built yet, and each stands in signoff/pending with its reason.
+- Every row is judged on the schematic. The drawn core, the model, trim_sar's own bench and flow and the datasheet are not built yet, and each stands in signoff/pending with its reason. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
