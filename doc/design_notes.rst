@@ -52,7 +52,7 @@ The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and
 
 A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
 
-Seven more arrangements were run on the repaired limiter to keep its shunt off during a rise, each in scratch decks at tt with the real rectifier, 200 pF and 100 kOhm from a cold start at -8 dBm (8 us), and stab's deck at ff_hot with 200 pF. None met the rise, the knee's phase margin and the overshoot together, and none is in the design.
+Eight more arrangements were run on the repaired limiter to keep its shunt off during a rise, each in scratch decks at tt with the real rectifier, 200 pF and 100 kOhm from a cold start at -8 dBm (8 us), and stab's deck at ff_hot with 200 pF. None met the rise, the knee's phase margin and the overshoot together, and none is in the design.
 
 - A pull-down resistor on the shunt's gate (rhigh, 2 and 5 MOhm): 17.7 and 22.9 uA at a 0.73 to 0.74 V rail. The gain stage still sees c1 some 0.35 V below sense and sources 0.2 uA into the gate.
 - c_hold removed, with the 5 MOhm pull-down, also with c_track at 96 fF or c_miller at 54 fF: at most 3.2 uA below 1.27 V, but the rail overshot to 1.351, 1.432 and 1.407 V at -8 dBm, and the knee's margin fell to 36.6 and 30.0 degrees.
@@ -61,6 +61,7 @@ Seven more arrangements were run on the repaired limiter to keep its shunt off d
 - The gain stage compared with a replica of the mirror's diode (the gate pulled down by 20 to 100 times the replica's current): the DC window held (knee 1.245 to 1.250 V at the three corners, 1.79 to 1.98 mA at 1.30 V), but 6.6 to 24 uA still flowed at 0.72 to 0.76 V because c1 lags c2 by more than the offset, and the knee's margin fell to 27.9 to 47.3 degrees (21 to 37 degrees with c_hold from c1 to c2).
 - A lock-out that holds the gate low until the mirrored cell current through 10 MOhm turns on an NMOS: it let go at a 0.63 V rail at tt, 0.87 V at ss_cold and below 0.55 V at ff_hot, because a threshold device's spread over temperature is wider than the gap between the rise and the trip point.
 - A lock-out keyed by the cell's own current ratio: one more unit HBT on the cell's emitters, loaded by a 1:16 copy of the mirror, enables the gain stage through a series PMOS and releases a pull-down on the gate. In DC it let go at 0.90 to 0.95 V (tt), 1.00 to 1.05 V (ss_cold) and 0.85 to 0.90 V (ff_hot), with the knee at 1.249 to 1.250 V and 1.87 to 2.29 mA at 1.30 V, but its own node, fed by a few nanoamperes, lagged the rising rail like c1 (0.38 V at a 0.76 V rail), so 8 to 22 uA still flowed at 0.76 to 0.87 V, and the knee's margin at ff_hot fell to 45.0 degrees. Tying that node to sense with a capacitor would hold the lock through the fast rise at +5 dBm.
+- No c_hold, with the 5 MOhm pull-down and a lead capacitor from sense to the shunt's gate (96 and 294 fF), to give the knee its phase without holding c1: the knee's margin at ff_hot on 200 pF read 36.2 and 35.5 degrees (stab's deck only).
 
 The cause is the same in all of them: the knee's margin on 200 pF needs the dominant pole on c1 against vss (c_hold with c_miller, about 150 fF), and a cell that carries a few nanoamperes at a low rail cannot slew that node with the rail. Every measure that keeps c1 with the rail costs the margin or lets the rail overshoot at -8 dBm. A faster cell would need more current than the plan's 0.1 uA at 1.00 V.
 
@@ -93,6 +94,15 @@ Demodulator
 - **Fall too slow for the chip hold window.** Data must hold each chip's level from 0.3 of the chip on. At ss_cold, env of the first cut took 0.43 us to pull data low after the carrier stopped. The env sink is doubled to 88 nA and the input pair shortened to L = 1 um, which took the fall after a carrier stop to 0.20 us at ss_cold.
 - **Comparator slow at ss_cold.** With env and thr driven directly, the 100 nA tail took 220 ns at 20 mV of overdrive at ss_cold (225 ns with the first cut's 3 um pair). A 150 nA tail takes 175 ns, and the demodulator now draws 0.323 uA in the iq bench at tt (0.264 uA before, 0.35 uA in the plan). The lean is 19.4, 15.3 and 23.5 mV at tt, ss_cold and ff_hot.
 - **Comparator offset over budget (not fixed).** The same direct drive over 20 mismatch samples at tt put the lean between 13.3 and 27.3 mV, 11.0 mV at 3 sigma against the plan's 10 mV, with at most 144 ns of delay at 20 mV of overdrive. The 1 um input pair explains only about 1.9 mV of the 3.66 mV sigma, and the rest comes mostly from the 2u/4u load mirror, whose area would have to grow about four times. It stands in the pending list.
+
+Crossings
+---------
+
+`make crossings` ran each block's shortest bench once, outside CI, on the netlists of 552d060 (the first cut's limiter, the half-scale demodulator): start, trim, limdc, demod, demod_stop and demod_idle at ff_hot_low (ff, 85 C, 0.85 V where a bench forces the rail), ff_passive_wcs (ff MOS with wcs resistors, capacitors and HBTs, 85 C) and ss_passive_bcs (ss MOS with bcs passives, -40 C), and stab, clamp and sens at the two passive crossings, since those benches never force the rail.
+
+- Met at every crossing: trim (code 7, rise_v 0.9444 to 0.9468 V, hysteresis 72.6 to 75.2 mV), start (at most 1.17 us, bias at least 38.9 nA), demod_stop and demod_stop_carrier (0 us; thr at least 129 mV after the carrier stops), demod_idle (0 us; thr at least 58.7 mV above the envelope), demod (0 bit errors, margin at least 196 mV), sens (-14.16 dBm at ff_passive_wcs, -14.34 dBm at ss_passive_bcs) and stab (at least 56.2 degrees, ss_passive_bcs with 200 pF at 0.35 mA).
+- The limiter's DC window holds at the crossings without mismatch: 0.68, 0.22 and 0.03 uA at 1.20 V and 2.32, 2.13 and 1.86 mA at 1.30 V (ff_hot_low, ff_passive_wcs, ss_passive_bcs), with its 10 uA knee at 1.219, 1.263 and 1.210 V.
+- Missed as at the sign-off corners, and pending there: clamp has no figure (the settled run still rises 3.6 and 3.1 mV/us at 1.279 and 1.204 V), clamp_cold_settle reads 1.172 V at ss_passive_bcs (1.213 V at ff_passive_wcs), and lv_stress 2.68 and 2.73 V.
 
 Whole circuit
 -------------

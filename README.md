@@ -69,7 +69,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 
 iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
 
-The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, which is why clamp, clamp_cold_settle, sensitivity at tt and pce at ff_hot have no passing figure, and its single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose; the design notes record it and seven more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
+The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, which is why clamp, clamp_cold_settle, sensitivity at tt and pce at ff_hot have no passing figure, and its single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose; the design notes record it and eight more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
 
 ## Building and testing
 
