@@ -61,7 +61,7 @@ Eight more arrangements were run on the repaired limiter to keep its shunt off d
 - The gain stage compared with a replica of the mirror's diode (the gate pulled down by 20 to 100 times the replica's current): the DC window held (knee 1.245 to 1.250 V at the three corners, 1.79 to 1.98 mA at 1.30 V), but 6.6 to 24 uA still flowed at 0.72 to 0.76 V because c1 lags c2 by more than the offset, and the knee's margin fell to 27.9 to 47.3 degrees (21 to 37 degrees with c_hold from c1 to c2).
 - A lock-out that holds the gate low until the mirrored cell current through 10 MOhm turns on an NMOS: it let go at a 0.63 V rail at tt, 0.87 V at ss_cold and below 0.55 V at ff_hot, because a threshold device's spread over temperature is wider than the gap between the rise and the trip point.
 - A lock-out keyed by the cell's own current ratio: one more unit HBT on the cell's emitters, loaded by a 1:16 copy of the mirror, enables the gain stage through a series PMOS and releases a pull-down on the gate. In DC it let go at 0.90 to 0.95 V (tt), 1.00 to 1.05 V (ss_cold) and 0.85 to 0.90 V (ff_hot), with the knee at 1.249 to 1.250 V and 1.87 to 2.29 mA at 1.30 V, but its own node, fed by a few nanoamperes, lagged the rising rail like c1 (0.38 V at a 0.76 V rail), so 8 to 22 uA still flowed at 0.76 to 0.87 V, and the knee's margin at ff_hot fell to 45.0 degrees. Tying that node to sense with a capacitor would hold the lock through the fast rise at +5 dBm.
-- No c_hold, with the 5 MOhm pull-down and a lead capacitor from sense to the shunt's gate (96 and 294 fF), to give the knee its phase without holding c1: the knee's margin at ff_hot on 200 pF read 36.2 and 35.5 degrees (stab's deck only).
+- No c_hold, with the 5 MOhm pull-down and a feedforward capacitor from sense to the shunt's gate (96 and 294 fF), to give the knee its phase without holding c1: the knee's margin at ff_hot on 200 pF read 36.2 and 35.5 degrees (stab's deck only).
 
 The cause is the same in all of them: the knee's margin on 200 pF needs the dominant pole on c1 against vss (c_hold with c_miller, about 150 fF), and a cell that carries a few nanoamperes at a low rail cannot slew that node with the rail. Every measure that keeps c1 with the rail costs the margin or lets the rail overshoot at -8 dBm. A faster cell would need more current than the plan's 0.1 uA at 1.00 V.
 
