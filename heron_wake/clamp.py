@@ -1,12 +1,10 @@
 """Highest rail and device stress of the clamp bench, from the lines that its deck prints."""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from .waveform import WaveformError, read_values
+from .waveform import WaveformError, read_values, report
 
 PHASES = ("cold", "settled")
 DEVICES = (
@@ -73,17 +71,16 @@ def figures(text):
     return found
 
 
+def read_log(folder):
+    """The deck's printed lines, from run.log in the run folder."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"no run.log in {folder}")
+    return log.read_text(errors="replace")
+
+
 def main(arguments):
-    given = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    log = Path(given) / "run.log" if given else None
-    if log is None or not log.is_file():
-        raise SystemExit("clamp: give the run folder holding run.log, or run under signoff with SIGNOFF_DIR set")
-    try:
-        found = figures(log.read_text(errors="replace"))
-    except WaveformError as error:
-        raise SystemExit(f"clamp: {error}") from None
-    for name, value in found.items():
-        print(f"{name} = " + (f"{value:.6g}" if math.isfinite(value) else "failed"))
+    report("clamp", figures, None, arguments, read=read_log)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Phase margin of the limiter loop, from the loop-gain tables that the stab bench writes at each shunt current."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError, read_columns
+from .waveform import WaveformError, read_columns, report
 
 FEEDS = {"knee": "22u", "mid": "0.35m", "full": "1.6m"}   # the deck's iclamp values, one table each
 COLUMNS = ("loop_mag", "loop_deg")
@@ -67,16 +65,13 @@ def figures(tables):
     return found
 
 
+def read_tables(folder):
+    """One loop-gain table for each shunt current, from the run folder."""
+    return {name: read_columns(folder / f"stab_{feed}.txt", COLUMNS) for name, feed in FEEDS.items()}
+
+
 def main(arguments):
-    given = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    if not given or not Path(given).is_dir():
-        raise SystemExit("stab: give the run folder, or run under signoff with SIGNOFF_DIR set")
-    try:
-        tables = {name: read_columns(Path(given) / f"stab_{feed}.txt", COLUMNS) for name, feed in FEEDS.items()}
-    except WaveformError as error:
-        raise SystemExit(f"stab: {error}") from None
-    for name, value in figures(tables).items():
-        print(f"{name} = " + (f"{value:.6g}" if math.isfinite(value) else "failed"))
+    report("stab", figures, COLUMNS, arguments, read=read_tables)
 
 
 if __name__ == "__main__":

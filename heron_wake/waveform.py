@@ -76,14 +76,16 @@ def logic_level(rail):
     return np.maximum(np.asarray(rail, float) / 2, LOGIC_FLOOR)
 
 
-def report(bench, figures, names, arguments):
-    """A post script's main: read BENCH.txt in the run folder (the argument, else SIGNOFF_DIR) and print its figures.
-    A figure that the circuit did not produce prints as failed, which signoff reads as no value."""
+def report(bench, figures, names, arguments, read=None):
+    """A post script's main: read the run folder (the argument, else SIGNOFF_DIR) and print its figures.
+    figures takes what read(folder) returns, by default the columns of BENCH.txt. A figure that the circuit
+    did not produce prints as failed, which signoff reads as no value."""
     given = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
     if not given or not Path(given).is_dir():
         raise SystemExit(f"{bench}: give the run folder, or run under signoff with SIGNOFF_DIR set")
+    folder = Path(given)
     try:
-        found = figures(read_columns(Path(given) / f"{bench}.txt", names))
+        found = figures(read(folder) if read else read_columns(folder / f"{bench}.txt", names))
     except WaveformError as error:
         raise SystemExit(f"{bench}: {error}") from None
     for name, value in found.items():
