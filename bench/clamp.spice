@@ -59,14 +59,15 @@ define peak(a, b) vecmax(abs(a - b))
 * cold: from 0 V, long enough for the rail to settle onto the clamp at every corner, so that a late
 * overshoot or a limiter that holds the rail low both show.
 * settled: from the static clamp at 1 mA; the rail's slope over the last 2 us shows whether it has settled.
+* The settled run lasts 40 us because the limiter's 20 nA cell takes 10 to 30 us to reach its static trip.
 foreach run 0 1
   if $run > 0
     set phase = settled
     alterparam ipreset = 1m
     reset
-    tran 20p 10u 0 20p
-    meas tran rail_late avg v(vrail) from=9.8u to=10u
-    meas tran rail_early avg v(vrail) from=7.8u to=8u
+    tran 20p 40u 0 20p
+    meas tran rail_late avg v(vrail) from=39.8u to=40u
+    meas tran rail_early avg v(vrail) from=37.8u to=38u
     let settled_v = rail_late
     let slope_mv_us = 1e3*(rail_late - rail_early)/2
     print settled_v slope_mv_us

@@ -1,10 +1,10 @@
 * heron-wake sensitivity: rail against available power near 1.0 V, steady-rail set-up
 
 .param vdd=1.2 vref=0.6
-.param ptop=-13.2 pstep=0.6 first_us=0.9 step_us=0.8
+.param ptop=-13.5 pstep=0.5 first_us=0.9 step_us=0.8
 
 * READER
-* Four levels from ptop down to ptop - 1.8 dB, each held step_us after a 20 ns edge. The run starts near
+* Four levels from ptop down to ptop - 1.5 dB, each held step_us after a 20 ns edge. The run starts near
 * the first level's settled rail. Stepping down keeps power_good above its falling threshold throughout;
 * stepping up, its rising edge lands in the level next to 1.0 V and draws 2 uA from the rail for 0.1 us.
 .param a0=1 a1={10**(-1*pstep/20)} a2={10**(-2*pstep/20)} a3={10**(-3*pstep/20)}
@@ -27,7 +27,7 @@ rref vref_source vref_pin 10k
 rload vrail 0 100k
 chold hold 0 10p
 vam_hold vrail hold 0
-.ic v(vrail)=1.17
+.ic v(vrail)=1.15
 * At ss_cold the operating point with the rail held failed gmin and source stepping, because the idle switch
 * nodes float between two off switches, and the run then started from a rail near 0 V. 1 TOhm from every node
 * (about 1 pA each) lets it converge.

@@ -48,7 +48,7 @@ Rectifier and limiter
 Repaired limiter, not in the design
 -----------------------------------
 
-The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the 40 samples draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench its rail is still rising at the end of the settled run (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v prints as failed, and the cold start ends at 1.203, 1.171 and 1.200 V.
+The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the 40 samples draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench's settled run of 10 us its rail was still rising at the end (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v printed as failed. The cell's 20 nA take 10 to 30 us to reach the static trip, so the settled run now lasts 40 us. It ends at 1.268, 1.251 and 1.233 V, moving at most 0.05 mV/us (clamp on the schematic, one run at each corner), and the clamp row is met. The cold start ends at 1.203, 1.171 and 1.200 V, still below the static clamp, which clamp_cold_settle holds to 1.20 V.
 
 A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
 
@@ -67,12 +67,22 @@ The cause is the same in all of them: the knee's margin on 200 pF needs the domi
 
 A probe of the repaired limiter's loop at the knee (stab's deck with the internal nodes saved, ff_hot, 200 pF, 22 uA fed) shows why. At low frequency the stages give 6.9 from tap to c1, 8.2 from c1 to the gate and 10.9 from the gate to the rail (loop gain 501), with the cell's pole near 3 kHz. From 100 kHz up, c1 follows only 0.73 to 0.83 of sense's swing, in phase, because c_hold holds the rest against vss, so about a fifth of the rail's swing reaches mp_gain between source and gate: a common-gate path from the rail to the shunt's gate that bypasses the cell. This path lifts the phase from -145 degrees at 100 kHz to -111 degrees at 300 kHz and gives the knee its margin. During a rise it is the same path that turns the shunt on, so the rise shunt and the knee's margin come from one mechanism in this topology, and the next design has to give the knee its phase some other way.
 
+Four more arrangements were run after the probe, in the same scratch decks (tt from a cold start at -8 and +5 dBm, stab's deck at ff_hot with 200 pF). None is in the design.
+
+- A nulling resistor of 1 to 10 MOhm (rhigh) in series with c_miller, with c_hold removed and 5 MOhm from the gate to vss. The knee's margin rose to 49 to 90 degrees, but at 0.35 and 1.6 mA the unity crossing moved up to 5 to 10 MHz, near the gate's own pole, and the margin fell to 6 to 31 degrees.
+- The gate held low by an ideal switch until the rail passes 0.97 V (released again at 0.90 V), standing in for a lock-out by pgood. The shunt still drew 10 to 16 uA from 0.98 to 1.20 V. The Miller capacitor had stored the gain stage's on state, c1 sat 0.36 to 0.39 V below sense, and the cell's net current of a few tens of nanoamperes could not lift it while the rail rose by about 0.1 V/us. Below the release the gain stage drew 6 to 8 uA into the switch.
+- A keeper PMOS from sense to c1, turned off by a copy of the cell's current in 10 to 20 MOhm. The shunt stayed off during the rise (at most 0.7 uA up to a 1.28 V rail at -8 dBm), but the keeper's gate, fed by tens of nanoamperes into the resistor's own capacitance, lagged the rail by about 0.5 V and held the limiter off past its window. The rail reached 1.53 to 1.78 V at -8 dBm and 2.64 to 3.01 V at +5 dBm. In DC the keeper let go at 0.68 V at tt and 0.95 V at ss_cold, and at ff_hot it never held.
+- The mirror turned round (diode on the unit bank, copy into the PTAT bank's collector) with an NMOS gain stage and a PMOS shunt whose gate is pulled to vrail through 5 MOhm, so that a cell without current leaves the shunt off. The PTAT bank's collector cannot fall below its emitters (0.33 V at a 1.00 V rail, tt), so the gain stage conducted at every rail (2.3 mA at 1.00 V), and with its source on the emitter node it never turned the shunt on.
+
+A lock that holds the shunt off during a slow rise has to let go within a few hundred nanoseconds of the fast rise at +5 dBm, and a node fed by the cell's nanoamperes does neither. The first cut's limiter therefore stays in the design, and clamp, clamp_cold_settle and both mismatch rows stay in the pending list with their figures. A limiter that meets them needs a cell with more current at a low rail, against the plan's 0.1 uA at 1.00 V.
+
 - **Overshoot of a cold start at ss_cold.** With the repeated banks and the 16u/16u mirror, the clamp bench's cold start at ss_cold overshoots to 1.458 V at 1.25 us. The settled run at ss_cold ends at 1.2505 V, still falling by 0.60 mV/us. The mirror's gate (c2) carries some pF to sense and the cell's tens of nanoamperes cannot pull it away from sense while the rail rises by about 1.4 V/us, so the mirror stays off during the rise. Whether the shunt then turns on early or late depends on how fast q_unit pulls c1 down against c_track, which is late at -40 C. Scratch runs of the cold start alone: removing c_bypass left the overshoot unchanged, an 8u/8u mirror gave 1.389 V, and a 2u/2u mirror with 1.3 MOhm rhigh in each source gave 1.743 V, because the faster mirror lets c_bypass and c_track hold the shunt off as they were meant to on a rise (1.601 V with both removed). No fix is in the schematic yet. The main cause turned out to be the tap divider. The bases put about 0.45 pF below the tap, so with c_tap at 1.4 pF the tap sat at 0.75 to 0.77 of sense at high frequency against 0.82 at DC, with a tail of 6 to 9 us, which lifted the trip point by about 90 mV during a fast rise. c_tap is now 2.4 pF (40 um square), and the tap reads 0.83 to 0.86 of sense at 10 MHz over the corners. The cold start's highest rail is now 1.247, 1.241 and 1.250 V (clamp, tt, ss_cold, ff_hot).
 - **Limiter holds the rail low after a cold start.** The clamp bench's cold start now lasts 8 us. At tt the shunt turns on at 1.08 V during the rise, the rail falls to 0.742 V and stays there with 312 uA in the shunt to the end of the run (0.825 V at ss_cold after 6 us, scratch run). c2 has followed sense down, so the mirror is starved, c1 keeps falling under q_unit and the gain stage holds the shunt's gate at the rail. A DC sweep from 0 to 1.4 V and back shows no second state, so this is a slow recovery set by the mirror's gate capacitance and not a latch. The clamp_cold_settle row of our own holds the rail at the end of the cold start to 1.20 V. The same hold-down struck the whole circuit at -8 dBm: in a wake run at tt on that limiter the rail rose to 0.88 V at 3.7 us, fell to 0.54 V and pgood never rose. The mirror is now 2u/2u with 1.3 MOhm rhigh in each source, whose small gate follows the cell within about a microsecond; the resistors drop 0.1 V at 77 nA, about three times nVt, and carry the matching. c_bypass is removed (it held the shunt off on a rise and cost phase margin), 54 fF from c1 to vss (c_hold) lets the gain stage act as soon as the rail passes the trip point, and c_miller is 96 fF for 45 degrees at the knee on 200 pF (at 150 fF the shunt stayed on for microseconds after the rail fell below the trip). The rail over the last 0.5 us of the cold start is now 1.246, 1.239 and 1.245 V, and scratch runs with the real rectifier at -8 and 0 dBm fell nowhere by more than 3.6 mV.
 - **Shunt partly on during a rise.** c1 still lags sense while the cell carries no current at a low rail, and c_hold adds to it. In scratch runs with the real rectifier the shunt drew 27 to 29 uA at a 0.70 to 0.75 V rail at -8 dBm (tt) and 80 to 140 uA from 0.75 V at 0 dBm, and the rail then climbed to the clamp in 7 to 14 us. It delays pgood at high power, and the wake bench reads the rail at pgood's edge.
 - **pce unread at ff_hot with the present demodulator (not fixed).** With the first cut's limiter and the half-scale demodulator, pce at ff_hot found the rail at -12 dBm still creeping (1.1735 V in the first window, 1.1750 V in the second) while the hold capacitor's current stayed at 87 nA in both, so the level could not be carried to its settled rail and the bench gave no figure. tt read 73.26% and 7.62 dB, ss_cold 74.69% and 6.69 dB. On the first cut's demodulator the same limiter gave 67.88% and 7.94 dB at ff_hot.
-- **sens unread at tt with the present demodulator (not fixed).** In the `.ci/run` of 552d060, sens at tt stepped down from -13.2 dBm with the rail preset near 1.17 V. At -13.2 dBm the rail read 1.1852 and 1.1819 V in the level's two windows with 0.18 and 0.17 uA leaving the hold capacitor, so the level's own line put its settled rail 69 mV lower, past the 40 mV that sens trusts, and the bench gave no figure. The first cut's limiter is still moving at that rail. ss_cold read -14.41 dBm and ff_hot -14.23 dBm; on the first cut's demodulator tt had read -14.39 dBm.
+- **sens unread at tt with the present demodulator.** In the `.ci/run` of 552d060, sens at tt stepped down from -13.2 dBm with the rail preset near 1.17 V. At -13.2 dBm the rail read 1.1852 and 1.1819 V in the level's two windows with 0.18 and 0.17 uA leaving the hold capacitor, so the level's own line put its settled rail 69 mV lower, past the 40 mV that sens trusts, and the bench gave no figure. The first cut's limiter is still moving at that rail. The levels now run from -13.5 dBm down in 0.5 dB steps with the rail preset at 1.15 V, so the top level sits near 1.15 V, and sens reads -14.378, -14.417 and -14.228 dBm at tt, ss_cold and ff_hot (schematic, one run at each corner).
 - **Held pce levels.** Scratch runs of the pce deck at tt held one level each for 12 us from a 1.2 V rail on 10 pF. At -12.5 dBm the rail was 1.273 V at the end with 0.5 uA in the limiter, still falling by 1.7 mV/us, and at -12.25 dBm 1.277 V, still falling by 8.8 mV/us. At -11.75 dBm the rail reached 1.357 V at 4 us and 1.249 V at 12 us. Small overdrives of the cell settle over tens of microseconds, so the pce levels near the upper crossing were not settled even after 12 us.
+- **Held pce levels on the first cut's limiter.** The pce deck at tt held one level each for 40 us from a 1.2 V rail on 10 pF, at -12.5 to -11.5 dBm available in 0.25 dB steps (scratch decks outside CI, schematic). Every level settled onto a rail of 1.266 to 1.268 V, with the limiter taking the excess, and from -12.25 dBm up the rail moved by less than 0.1 mV over the last 4 us. PCE read 71.72, 66.22, 61.48, 57.24 and 53.42% at -16.50, -16.16, -15.84, -15.53 and -15.23 dBm into the pins, so the upper 80% crossing of the 73.26% peak lies at -15.63 dBm. The stepped run of CI reads it at -15.98 dBm, where the limiter, still lagging the rising rail, took 3 to 4 uA at a 1.215 V rail. The settled range is therefore 7.97 dB against the stepped 7.62 dB. Holding four levels for about 20 us each at every corner would add over 20 CPU-minutes to each pce run, so CI keeps the stepped reading, which is the shorter, and pce_upper_settled stays in the pending list.
 - **Over the plan's 0.1 uA at 1.00 V.** A DC sweep read 0.123, 0.063 and 0.247 uA at a 1.00 V rail (tt, ss_cold, ff_hot), nearly all of it the cell and its divider, and the same before the mirror change. Meeting 0.1 uA would mean a slower cell. The sens bench carries the limiter, so its figures include this current. limdc now prints the 1.00 V point.
 - **Trip point spread by mismatch.** The first cut had never been run under mismatch. The limdc bench with 20 samples at tt put the 10 uA knee anywhere from 1.115 to 1.378 V (59 mV sigma at -40 C, 68 mV at 85 C), and some samples drew 1.9 mA at 1.20 V. Two causes were of the same size. The kit draws one 10% emitter-area error for every HBT instance whatever its Nx, which alone gave 47 mV of sigma, and the 1u/4u mirror at 20 nA gave 38 mV. Each bank is now repeated (eight single-emitter q_unit, sixteen q_ptat of four emitters) and the mirror is 16u/16u. The sigma is now 13.5 mV at -40 C and 21 mV at 85 C (limdc, tt, 20 samples), and every sample draws at most 0.54 uA at 1.20 V and at least 1.96 mA at 1.30 V. With the degenerated 2u/2u mirror, limdc at tt over 20 samples puts the knee at 1.215 to 1.270 V at -40 C (sigma 15.2 mV) and 1.200 to 1.280 V at 85 C (21.9 mV), with at most 0.123 and 0.597 uA at 1.20 V and at least 2.27 and 1.98 mA at 1.30 V.
 - **Repeated banks saturated at 85 C.** At a quarter of the current density the unit HBTs' Vbe fell to about 0.4 V at 85 C, below the mirror's Vsg plus a saturation margin, so the unit bank saturated and the limiter drew 19 uA at 1.20 V at tt and 111 uA at ff_hot. The bases now sit on a tap at 0.82 of sense (r_top, r_bottom), which leaves each HBT about 0.45 V of Vce.
@@ -102,7 +112,8 @@ Crossings
 
 - Met at every crossing: trim (code 7, rise_v 0.9444 to 0.9468 V, hysteresis 72.6 to 75.2 mV), start (at most 1.17 us, bias at least 38.9 nA), demod_stop and demod_stop_carrier (0 us; thr at least 129 mV after the carrier stops), demod_idle (0 us; thr at least 58.7 mV above the envelope), demod (0 bit errors, margin at least 196 mV), sens (-14.16 dBm at ff_passive_wcs, -14.34 dBm at ss_passive_bcs) and stab (at least 56.2 degrees, ss_passive_bcs with 200 pF at 0.35 mA).
 - The limiter's DC window holds at the crossings without mismatch: 0.68, 0.22 and 0.03 uA at 1.20 V and 2.32, 2.13 and 1.86 mA at 1.30 V (ff_hot_low, ff_passive_wcs, ss_passive_bcs), with its 10 uA knee at 1.219, 1.263 and 1.210 V.
-- Missed as at the sign-off corners, and pending there: clamp has no figure (the settled run still rises 3.6 and 3.1 mV/us at 1.279 and 1.204 V), clamp_cold_settle reads 1.172 V at ss_passive_bcs (1.213 V at ff_passive_wcs), and lv_stress 2.68 and 2.73 V.
+- Missed as at the sign-off corners, and pending there: clamp_cold_settle reads 1.172 V at ss_passive_bcs (1.213 V at ff_passive_wcs), and lv_stress 2.68 and 2.73 V.
+- clamp had no figure there with the 10 us settled run (still rising 3.6 and 3.1 mV/us at 1.279 and 1.204 V). With the 40 us settled run it reads 1.289 V at ff_passive_wcs and 1.212 V at ss_passive_bcs, moving at most 0.004 mV/us (`signoff sim bench/crossings.toml clamp` at the two passive crossings, schematic).
 
 Whole circuit
 -------------

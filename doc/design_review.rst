@@ -80,8 +80,8 @@ A second review read the first cut's netlists, benches, logs and measurement cod
    * - R-1
      - clamp read rail_max_v at the last step of a 12 us run while the rail was still rising toward the limiter's static trip point.
      - clamp row unproven
-     - The clamp bench adds a settled run that starts from the static clamp at 1 mA, prints the rail's slope over its last 2 us, and prints rail_max_v as failed while the rail moves more than 0.2 mV/us. rail_max_v is the larger of the cold start's overshoot and the settled rail.
-     - clamp at every corner (rows clamp and clamp_cold_settle, both pending on the first cut's limiter)
+     - The clamp bench adds a settled run that starts from the static clamp at 1 mA, prints the rail's slope over its last 2 us, and prints rail_max_v as failed while the rail moves more than 0.2 mV/us. rail_max_v is the larger of the cold start's overshoot and the settled rail. The settled run lasts 40 us, long enough for the first cut's 20 nA cell.
+     - clamp at every corner (row clamp met; clamp_cold_settle pending on the first cut's limiter)
    * - R-2
      - The limiter had never run under mismatch. One 10% emitter-area error for every HBT instance and a 1u/4u mirror spread its knee from 1.115 to 1.378 V over 20 samples.
      - breaks the limiter window, clamp and pce_range
@@ -120,7 +120,7 @@ A second review read the first cut's netlists, benches, logs and measurement cod
    * - R-9
      - pce read the levels near its upper crossing 0.5 us after each step, while the limiter took tens of microseconds to settle.
      - pce_range read on a moving limiter
-     - Not fixed. Levels held 12 us on the repaired limiter had not settled, and with the first cut's limiter and the present demodulator pce at ff_hot finds the rail still creeping at -12 dBm and gives no figure.
+     - Run once outside CI. Levels held 40 us at tt on the first cut's limiter give a range of 7.97 dB against the stepped run's 7.62 dB. CI keeps the stepped, shorter reading, because holding the levels near the crossing at every corner would cost over 20 CPU-minutes a run. At ff_hot pce still finds the rail creeping at -12 dBm and gives no figure.
      - pce at every corner; pce_upper_settled in the pending list
    * - R-10
      - sens carried a level up to 0.2 V toward its settled rail.
