@@ -125,7 +125,7 @@ def wide_space(layout, top, rule):
     """Smallest space in um between a line wider than rule.width and any line of the same layer facing it
     over a parallel run above rule.run, or None where no pair lies within SEARCH_FACTOR times the rule."""
     dbu = layout.dbu
-    metal = shapes(layout, top, rule.layer)
+    metal = shapes(layout, top, rule.layer, needed=False)
     lines = metal - shapes(layout, top, "IND", needed=False) if rule.layer == "TopMetal2" else metal
 
     # Shrinking by half the width and growing back keeps only parts wider than the width, as the kit's deck

@@ -135,14 +135,22 @@ def test_violation_exits_non_zero(tmp_path, capsys):
     assert "M4.e: Metal4 space 0.23 um" in err
 
 
-def test_missing_layer_fails(tmp_path, capsys):
-    layout = {name: boxes for name, boxes in case("clean").items() if name != "TopMetal2"}
+def test_missing_tie_layer_fails(tmp_path, capsys):
+    layout = {name: boxes for name, boxes in case("clean").items() if name != "pSD"}
     with pytest.raises(SystemExit) as stop:
         main([str(build(tmp_path / "case.gds", layout))])
     assert stop.value.code == 1
     out, err = capsys.readouterr()
-    assert "topmetal2_wide_space_min_um = failed" in out
-    assert "TM2.bR: no TopMetal2 (134/0) shapes" in err
+    assert "lu_b_max_um = failed" in out
+    assert "no pSD (14/0) shapes" in err
+
+
+def test_absent_metal_layer_has_no_pair(tmp_path, capsys):
+    layout = {name: boxes for name, boxes in case("clean").items() if name != "TopMetal2"}
+    main([str(build(tmp_path / "case.gds", layout))])
+    out, err = capsys.readouterr()
+    assert "topmetal2_wide_space_min_um = none" in out
+    assert "TM2.bR: no TopMetal2 shape pair" in err
 
 
 def test_missing_gds_fails(tmp_path):
@@ -175,8 +183,7 @@ def test_layers_match_the_kit():
     for name, numbers in KIT.items():
         assert LAYERS[name] == numbers
     properties = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    if not properties.is_file():
-        pytest.skip("the kit's layer properties are not installed")
+    assert properties.is_file(), f"{properties}: the kit's layer properties are needed"
     sources = dict(re.findall(r"<name>(\S+)</name>\s*<source>(\d+/\d+)</source>", properties.read_text()))
     for name, (layer, datatype) in LAYERS.items():
         key = name.replace(":", ".") if ":" in name else f"{name}.drawing"
