@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES = rectifier limiter bias power_good demodulator
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl wake checks crossings test clean
+.PHONY: all build netlists rtl layout wake checks crossings test clean
 all: build wake
 build: netlists rtl
 
@@ -20,6 +20,17 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@! grep -q -i "error" build/xschem/$*.log || (cat build/xschem/$*.log; rm -f $@; false)
+
+# LAYOUT
+# Magic writes the core's GDS; the cells that it generates stay in build/layout.
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/rectifier_core.gds
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) rectifier_core.gds \
+	  > rectifier_core.log 2>&1 < /dev/null
+	@test -s $@ || (cat build/layout/rectifier_core.log; false)
 
 # LOGIC
 rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.so
