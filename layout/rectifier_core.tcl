@@ -174,7 +174,12 @@ proc half {side} {
     r metal2 10.8 7.2 11.2 7.6
     square via2 11.0 7.4 0.2
     r metal3 10.215 7.2 11.2 7.6
-    r metal3 0 5.2 10.615 5.6
+    r metal3 0 5.2 11.2 5.6
+
+    # mn_feedback_gp's ring reaches vss on Metal4, under the vrail track
+    stack 11.0 15.5 1 4
+    r metal4 10.8 5.2 11.2 15.7
+    stack 11.0 5.4 3 4
 }
 
 
