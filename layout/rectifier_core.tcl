@@ -132,16 +132,17 @@ proc half {side} {
     r metal5 15.2 2.5 16.5 3.5
 
     # other side's coupling net to both switch drains
+    # Both rises run up to the higher track, so that xp and xn carry the same metal.
     stack 5.745 16.6 2 4 0
     stack 5.745 8.5 2 4 0
-    r metal4 5.545 7.8 5.945 $other_bus
+    r metal4 5.545 7.8 5.945 28.6
     stack 5.745 $other_bus 4 6
 
     # own coupling net to the feedforward diode of gp
     r metal2 4.71 21.485 5.2 22.515
     r metal1 4.3 21.9 4.72 22.1
     square via2 7.5 22.37 0.2
-    r metal3 7.3 22.17 7.7 $own_bus
+    r metal3 7.3 22.17 7.7 28.6
     stack 7.5 $own_bus 3 6
 
     # vrail
@@ -189,7 +190,7 @@ half n
 # COUPLING NETS ACROSS THE AXIS
 # xn runs from c_couple_n's top plate over to the n switches' drains, and xp one track higher the other way.
 set side_sign 1
-r metal6 35 20.9 37 25.75
+r metal6 35 20.9 37 29.25
 r metal6 -6.7 24.05 37 25.75
 r metal6 -37 20.9 -35 29.25
 r metal6 -37 27.55 6.7 29.25
