@@ -115,6 +115,16 @@ Crossings
 - Missed as at the sign-off corners, and pending there: clamp_cold_settle reads 1.172 V at ss_passive_bcs (1.213 V at ff_passive_wcs), and lv_stress 2.68 and 2.73 V.
 - clamp had no figure there with the 10 us settled run (still rising 3.6 and 3.1 mV/us at 1.279 and 1.204 V). With the 40 us settled run it reads 1.289 V at ff_passive_wcs and 1.212 V at ss_passive_bcs, moving at most 0.004 mV/us (`signoff sim bench/crossings.toml clamp` at the two passive crossings, schematic).
 
+Layout
+------
+
+layout/rectifier_core.tcl draws the core in Magic (`make layout`). So far it holds the rectifier alone, and the limiter is still to be drawn.
+
+- **Floorplan.** The two halves are mirror images about the differential axis. Each pin has a Metal5 plane under the bottom plates of its coupling capacitor and of the other half's two gate capacitors, so the p half's devices sit beside the rf_n pin that drives their gates. Only the switch nodes xp and xn then cross the axis, each on a TopMetal1 track of its own, and both rises to the tracks run to the higher one so that the two nets carry the same metal. Every transistor is the kit's Magic device with a guard ring: ptap rings tied to vss around the NMOS, and each PMOS in an NWell ring on its own body (vrail for the switches, the switch node or gn for the feedforward diodes).
+- **Guard ring against the gate.** With only the top gate contact, the ring moved in and its pSD broke pSD.j at the NMOS gates and pSD.i at the PMOS. Every device keeps both gate contacts, and the spare ones are lengthened for Metal2's minimum area.
+- **Ties on a thin ring.** A via straight onto the 0.16 um ring metal failed V1.c, so each tie has its own Metal1 pad.
+- **Checks so far.** The kit's KLayout deck (run_drc.py on one thread) finds no error apart from the density rules, which a block without fill fails. `signoff extract` with a configuration outside CI, against the rectifier's schematic less its wire loads, matches all 18 devices. The extracted wiring puts 7.3 fF from each pin to vss against the 10 fF estimated in the schematic, 1.8 and 1.9 fF on gp against 1.5 fF, 4.6 fF on gn against 7.5 fF and 8.2 and 8.6 fF on xn and xp against 8 fF. The schematic's estimates on gn and the switch nodes include 6 fF for the feedforward diodes' NWells, and the extracted netlist was not checked for that well capacitance, since the MOS models carry no well diode.
+
 Whole circuit
 -------------
 
