@@ -124,8 +124,8 @@ layout/rectifier_core.tcl draws the core in Magic (`make layout`). So far it hol
 - **Guard ring against the gate.** With only the top gate contact, the ring moved in and its pSD broke pSD.j at the NMOS gates and pSD.i at the PMOS. Every device keeps both gate contacts, and the spare ones are lengthened for Metal2's minimum area.
 - **Ties on a thin ring.** A via straight onto the 0.16 um ring metal failed V1.c, so each tie has its own Metal1 pad.
 - **Checks so far.** The kit's KLayout deck (run_drc.py on one thread) finds no error apart from the density rules, which a block without fill fails. `signoff extract` with a configuration outside CI, against the rectifier's schematic less its wire loads, matches all 18 devices. The extracted wiring puts 7.3 fF from each pin to vss against the 10 fF estimated in the schematic, 1.8 and 1.9 fF on gp against 1.5 fF, 4.6 fF on gn against 7.5 fF and 8.2 and 8.6 fF on xn and xp against 8 fF. The schematic's estimates on gn and the switch nodes include 6 fF for the feedforward diodes' NWells, and the extracted netlist was not checked for that well capacitance, since the MOS models carry no well diode.
-- **First figure on the drawn rectifier.** A sens run at tt outside CI, on the netlists of the `.ci/run` of 3b9b09a with the extracted rectifier in place of its schematic (the limiter and the other blocks still from their schematics), read -14.418 dBm against -14.380 dBm on the schematic, with 22.1 fF of differential pin capacitance against 23.2 fF.
-- **Limiter parts tried in Magic.** The kit's npn13G2 cell from sg13g2_pr.gds, read with `gds readonly true`, passes the deck, but it has one emitter, so the first cut's Nx=8 device would be drawn as eight units around the unit, which the schematic has to show as eight instances. Magic's rhigh and rppd generators with `snake 1` and `bar 0` drew 10 and 4 segments whose last terminal broke Rppd.a, Rppd.b, Rppd.e, Sal.e and pSD.n (one place each) and whose terminal pads miss Metal2's minimum area. The first cut's tail resistor has 100 segments of 58 um, about 110 by 60 um of rhigh.
+- **First figure on the drawn rectifier.** A sens run at tt outside CI, on the netlists of the `.ci/run` of 3b9b09a with the extracted rectifier in place of its schematic (the limiter and the other blocks still from their schematics, and the extraction from before the vss tie of mn_feedback_gp's ring and the longer rise on xn), read -14.418 dBm against -14.380 dBm on the schematic, with 22.1 fF of differential pin capacitance against 23.2 fF.
+- **Limiter parts tried in Magic.** The kit's npn13G2 cell from sg13g2_pr.gds, read with `gds readonly true`, passes the deck, but it has one emitter, so the first cut's Nx=8 device would be drawn as eight units around the unit, which the schematic has to show as eight instances. Magic's rhigh and rppd generators with `snake 1` and `bar 0` drew 10 and 4 segments whose last terminal broke Rppd.a, Rppd.b, Rppd.e, Sal.e and pSD.n at one place in each resistor and whose terminal pads miss Metal2's minimum area. The first cut's tail resistor has 100 segments of 58 um, about 110 by 60 um of rhigh.
 
 Whole circuit
 -------------
