@@ -3,6 +3,10 @@
 
 set out [lindex $argv end]
 drc off
+
+# The kit's npn13G2 cell passes the deck where Magic's own generator does not; readonly keeps its layers.
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 snap internal
 load rectifier_core -force
 
@@ -186,6 +190,78 @@ proc half {side} {
 
 half p
 half n
+
+# HBT BANK
+# q_unit in the middle of eight q_ptat units, at the npn13G2 cell's own pitch. B and C leave each cell on
+# Metal3 lines along the rows, E goes up at the cell's centre (q_ptat to Metal5, q_unit to Metal4).
+proc hbt_bank {ax ay} {
+    set ::side_sign 1
+    set pitch_x 6.7
+    set pitch_y 7.11
+    foreach row {-1 0 1} {
+        set cy [expr {$ay + $row * $pitch_y}]
+        foreach column {-1 0 1} {
+            set cx [expr {$ax + $column * $pitch_x}]
+            getcell npn13G2 child 0 0 parent ${cx}um ${cy}um
+            set unit [expr {$row == 0 && $column == 0}]
+
+            # base and collector up to Metal3
+            square via1 $cx [expr {$cy - 1.14}] 0.2
+            r metal2 [expr {$cx - 0.4}] [expr {$cy - 1.34}] [expr {$cx + 0.4}] [expr {$cy - 1.04}]
+            square via2 $cx [expr {$cy - 1.19}] 0.2
+            square via1 $cx [expr {$cy + 1.13}] 0.2
+            r metal2 [expr {$cx - 0.4}] [expr {$cy + 1.03}] [expr {$cx + 0.4}] [expr {$cy + 1.33}]
+            square via2 $cx [expr {$cy + 1.18}] 0.2
+
+            # emitter
+            if {$unit} {
+                set ex [expr {$cx + 0.5}]
+                square via2 $ex $cy 0.2
+                square metal3 $ex $cy 0.4
+                square via3 $ex $cy 0.2
+                square metal4 $ex $cy 0.4
+            } else {
+                set ex [expr {$cx - 0.5}]
+                square via2 $ex $cy 0.2
+                square metal3 $ex $cy 0.4
+                square via3 $ex $cy 0.2
+                square metal4 $ex $cy 0.4
+                square via4 $ex $cy 0.2
+                square metal5 $ex $cy 0.4
+            }
+        }
+
+        # rows: sense on the bases, c2 on the collectors (c1 in the middle of the middle row), ne2 on Metal5
+        set left [expr {$ax - 10.05}]
+        set right [expr {$ax + 10.05}]
+        r metal3 $left [expr {$cy - 1.34}] $right [expr {$cy - 1.04}]
+        if {$row == 0} {
+            r metal3 [expr {$ax - 9.2}] [expr {$cy + 1.03}] [expr {$ax - 6.3}] [expr {$cy + 1.33}]
+            r metal3 [expr {$ax + 6.3}] [expr {$cy + 1.03}] [expr {$ax + 9.2}] [expr {$cy + 1.33}]
+            r metal3 [expr {$ax - 0.4}] [expr {$cy + 1.03}] [expr {$ax + 0.9}] [expr {$cy + 1.33}]
+        } else {
+            r metal3 [expr {$ax - 9.2}] [expr {$cy + 1.03}] [expr {$ax + 9.2}] [expr {$cy + 1.33}]
+        }
+        r metal5 [expr {$ax - 9.7}] [expr {$cy - 0.3}] [expr {$ax + 6.4}] [expr {$cy + 0.3}]
+        foreach x {-9.0 9.0} { square via3 [expr {$ax + $x}] [expr {$cy + 1.18}] 0.2 }
+        square via3 [expr {$ax + 9.8}] [expr {$cy - 1.19}] 0.2
+    }
+
+    # columns: c2 on Metal4 at both sides, sense on Metal4 at the right, ne2 on Metal5 at the left
+    set bottom [expr {$ay - 7.11 - 1.4}]
+    set top [expr {$ay + 7.11 + 1.4}]
+    r metal4 [expr {$ax - 9.2}] $bottom [expr {$ax - 8.8}] $top
+    r metal4 [expr {$ax + 8.8}] $bottom [expr {$ax + 9.2}] $top
+    r metal4 [expr {$ax + 9.6}] $bottom [expr {$ax + 10.0}] $top
+    r metal5 [expr {$ax - 9.7}] $bottom [expr {$ax - 9.1}] $top
+
+    # q_unit's collector up and emitter down on Metal4
+    square via3 [expr {$ax + 0.6}] [expr {$ay + 1.18}] 0.2
+    r metal4 [expr {$ax + 0.4}] [expr {$ay + 0.98}] [expr {$ax + 0.8}] $top
+    r metal4 [expr {$ax + 0.3}] $bottom [expr {$ax + 0.7}] [expr {$ay + 0.2}]
+}
+
+hbt_bank 0 -12
 
 # COUPLING NETS ACROSS THE AXIS
 # xn runs from c_couple_n's top plate over to the n switches' drains, and xp one track higher the other way.
