@@ -263,6 +263,114 @@ proc hbt_bank {ax ay} {
 
 hbt_bank 0 -12
 
+# LIMITER
+# Below the rectifier: the HBT bank in the middle, the mirror, gain stage and shunt at its right, the small
+# capacitors and c_bypass at its left. vss and vrail reach the rectifier's tracks on Metal4.
+proc limiter {} {
+    set ::side_sign 1
+    set pmos {nf 1 m 1 guard 1}
+    set nmos {nf 1 m 1 guard 1}
+    place mp_diode sg13_lv_pmos 18 -4.5 0 w 1 l 4 {*}$pmos
+    place mp_mirror sg13_lv_pmos 18 -8.5 0 w 1 l 4 {*}$pmos
+    place mp_gain sg13_lv_pmos 25 -6 0 w 4 l 1 {*}$pmos
+    # mn_gain has no ring and no vias on its contacts: at w = 0.15 um the generator's own contacts crowd the gate straps
+    place mn_gain sg13_lv_nmos 19 -13 0 w 0.15 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0
+    place mn_shunt sg13_lv_nmos 28 -15 0 w 4 l 0.13 {*}$nmos
+    place c_track cap_cmim -14 -4.5 0 w 4 l 4
+    place c_miller cap_cmim -14 -11 0 w 4 l 4
+    place c_bypass cap_cmim -29 -12 0 w 20 l 20
+
+    # sense: sources and rings of the PMOS, c_track's bottom plate, the bank's bases
+    r metal1 20.3 -4.6 20.7 -4.4
+    r metal1 20.3 -8.6 20.7 -8.4
+    r metal1 25.8 -6.1 26.2 -5.9
+    square via2 20.19 -4.5 0.2
+    square metal3 20.19 -4.5 0.4
+    square via2 20.19 -8.5 0.2
+    square metal3 20.19 -8.5 0.4
+    r metal3 20.0 -4.7 22.2 -4.3
+    r metal3 20.0 -8.7 22.2 -8.3
+    r metal3 21.8 -8.7 22.2 -3.5
+    stack 23.75 -6.0 1 3
+    r metal3 21.8 -6.2 23.95 -5.8
+    stack 9.8 -3.7 3 4
+    r metal3 9.6 -3.9 22.2 -3.5
+    r metal4 9.6 -3.7 10.0 -0.2
+    r metal4 -14.2 -0.6 10.0 -0.2
+    r metal5 -14.5 -1.9 -13.5 -0.1
+    square via4 -14.0 -0.4 0.2
+
+    # c2: the diode's drain and both gate straps, the mirror's gate, the bank's PTAT collectors
+    r metal2 15.71 -5.365 16.2 -3.635
+    square via2 18.0 -5.22 0.2
+    square via2 18.0 -7.78 0.2
+    r metal3 17.8 -7.98 18.2 -5.02
+    stack 9.0 -6.8 3 4
+    r metal3 8.8 -7.0 18.2 -6.6
+
+    # c1: the mirror's drain, the gain stage's gates, c_track's top and c_miller's bottom plate
+    stack 0.6 -8.4 3 4
+    r metal3 -12.9 -8.6 16.01 -8.2
+    stack 15.81 -8.5 2 4 0
+    r metal4 15.61 -11.0 16.01 -8.3
+    square via2 25.0 -8.22 0.2
+    stack 25.0 -8.22 3 4
+    r metal4 24.8 -11.0 25.2 -8.0
+    square via2 15.0 -12.7 0.2
+    stack 15.0 -12.7 3 4
+    r metal4 14.8 -11.0 15.2 -12.5
+    r metal4 14.8 -11.0 25.2 -10.6
+    stack -12.5 -8.4 3 5
+    r metal5 -13.0 -8.9 -12.0 -8.2
+    r metal6 -14.0 -5.35 -9.75 -3.65
+    stack -10.6 -4.5 3 6
+    r metal3 -10.8 -8.6 -10.4 -4.3
+
+    # gate: the gain stage's drains, c_miller's top plate, the shunt's gate
+    square via2 24.31 -4.5 0.2
+    r metal3 24.11 -4.7 27.2 -4.3
+    r metal3 26.8 -15.6 27.2 -4.3
+    r metal2 27.9 -12.925 28.1 -12.2
+    square via2 28.0 -12.45 0.2
+    r metal3 26.8 -12.65 28.2 -12.25
+    r metal1 12.4 -13.08 13.91 -12.92
+    stack 12.6 -13.0 1 3
+    r metal3 12.4 -15.6 12.8 -12.8
+    r metal3 -10.8 -15.6 27.2 -15.2
+    r metal6 -14.0 -11.85 -9.75 -10.15
+    stack -10.6 -11.0 3 6
+    r metal3 -10.8 -15.6 -10.4 -10.8
+
+    # vss: the NMOS sources and rings, up to the rectifier's vss track
+    r metal1 24.09 -13.08 27.2 -12.92
+    r metal2 27.9 -17.9 28.1 -17.075
+    r metal1 28.35 -15.1 28.7 -14.9
+    stack 28.8 -14.0 1 4
+    r metal4 28.6 -14.2 29.0 1.0
+    r metal4 -2.9 0.6 29.0 1.0
+    r metal4 -2.9 0.6 -2.5 5.6
+    stack -2.7 5.4 3 4
+
+    # vrail: the shunt's drain up to the rectifier's vrail track
+    stack 27.745 -15.0 2 4 0
+    r metal4 27.545 -15.2 30.0 -14.8
+    r metal4 29.6 -15.2 30.0 1.7
+    r metal4 2.5 1.3 30.0 1.7
+    r metal4 2.5 1.3 2.9 13.6
+    stack 2.7 13.4 3 4
+
+    # ne and ne2 to c_bypass, under the bank
+    r metal4 0.3 -23.2 0.7 -20.0
+    r metal4 -18.9 -23.2 0.7 -22.8
+    r metal5 -19.0 -23.3 -18.4 -22.6
+    square via4 -18.7 -23.0 0.2
+    r metal5 -9.7 -24.5 -9.1 -20.0
+    r metal5 -21.0 -24.5 -9.1 -23.9
+    stack -20.5 -24.2 5 6
+    r metal6 -21.35 -25.05 -19.65 -21.0
+}
+limiter
+
 # COUPLING NETS ACROSS THE AXIS
 # xn runs from c_couple_n's top plate over to the n switches' drains, and xp one track higher the other way.
 set side_sign 1
@@ -281,6 +389,7 @@ pin rf_p metal5 -45 12
 pin rf_n metal5 45 12
 pin vrail metal3 0 13.4
 pin vss metal3 0 5.4
+pin sense metal4 5 -0.4
 
 # OUTPUT
 select top cell
