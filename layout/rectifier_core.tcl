@@ -7,6 +7,28 @@ drc off
 # The kit's npn13G2 cell passes the deck where Magic's own generator does not; readonly keeps its layers.
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# The limiter's resistors come from the kit's KLayout PCells, which draw the rhigh and rppd markers that
+# Magic's own generators leave out or break at the last bend.
+set resistors {
+import os, sys
+base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
+import klayout.db as db
+import sg13g2_pycell_lib
+layout = db.Layout()
+top = layout.create_cell("limiter_resistors")
+for name, pcell, length, bends in [("r_ptat_high", "rhigh", "69u", 9), ("r_ptat_ppd", "rppd", "67u", 19),
+                                   ("r_tail", "rhigh", "58u", 99)]:
+    variant = layout.create_cell(pcell, "SG13_dev", {"w": "0.5u", "l": length, "b": bends})
+    static = layout.convert_cell_to_static(variant.cell_index())
+    layout.rename_cell(static, name)
+    top.insert(db.CellInstArray(static, db.Trans()))
+    layout.delete_cell(variant.cell_index())
+layout.write("limiter_resistors.gds")
+}
+exec $::env(PYTHON_EXE) - << $resistors
+gds read limiter_resistors.gds
 snap internal
 load rectifier_core -force
 
@@ -368,6 +390,38 @@ proc limiter {} {
     r metal5 -21.0 -24.5 -9.1 -23.9
     stack -20.5 -24.2 5 6
     r metal6 -21.35 -25.05 -19.65 -21.0
+
+    # resistors below, their terminals on top
+    foreach {name x y} {r_ptat_ppd -46 -98.94 r_ptat_high -31 -100.87 r_tail -22 -90} {
+        getcell $name child 0 0 parent ${x}um ${y}um
+        upsidedown
+        select clear
+    }
+
+    # ne2p: the PTAT resistor's two parts
+    stack -45.75 -31.065 1 2
+    stack -30.75 -31.015 1 2
+    r metal2 -45.95 -31.265 -45.55 -28.9
+    r metal2 -30.95 -31.215 -30.55 -28.9
+    r metal2 -45.95 -29.3 -30.55 -28.9
+
+    # ne2 and ne to the bank's nets
+    stack -32.83 -30.965 1 5
+    r metal5 -33.13 -31.265 -32.53 -23.9
+    r metal5 -33.13 -24.5 -21.0 -23.9
+    stack -24.63 -30.965 1 4
+    stack -21.75 -31.065 1 4
+    r metal4 -24.83 -31.165 -24.43 -22.8
+    r metal4 -21.95 -31.265 -21.55 -22.8
+    r metal4 -24.83 -23.2 -18.9 -22.8
+
+    # the tail resistor's foot to vss, under the vrail riser on Metal3
+    stack 45.57 -30.965 1 4
+    r metal4 45.37 -31.165 45.77 1.0
+    stack 28.8 0.8 3 4
+    r metal3 28.6 0.6 31.2 1.0
+    stack 31.0 0.8 3 4
+    r metal4 30.8 0.6 45.77 1.0
 }
 limiter
 
