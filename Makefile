@@ -8,7 +8,7 @@ NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all build netlists rtl layout wake checks crossings test clean
 all: build wake
-build: netlists rtl
+build: netlists rtl layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -24,13 +24,18 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 # Magic writes the core's GDS; the cells that it generates stay in build/layout.
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/rectifier_core.gds
+layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice
 
 build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) rectifier_core.gds \
 	  > rectifier_core.log 2>&1 < /dev/null
 	@test -s $@ || (cat build/layout/rectifier_core.log; false)
+
+# The schematic that LVS compares: the two leaves without their estimated wire loads.
+build/layout/rectifier_core.spice: build/xschem/rectifier.spice build/xschem/limiter.spice spice/rectifier_core.spice
+	@mkdir -p build/layout
+	cat $^ | grep -v cparasitic > $@
 
 # LOGIC
 rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.so
@@ -72,6 +77,7 @@ crossings: build
 # CHECKS
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m heron_wake.rules build/layout/rectifier_core.gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) ;; *) signoff run $$config || status=1 ;; esac; \
 	done; exit $$status

@@ -1,0 +1,27 @@
+* heron-wake rectifier_core alone: rail across 100 kOhm at one available power, from a preset rail
+
+.param vdd=1.2 pav_dbm=-13
+
+* READER
+venv env 0 1
+xboard rf_p rf_n env board pav_dbm={pav_dbm}
+
+* CORE AND LOAD
+* sense is tied to vrail as in heron_wake. 10 pF lets the rail settle within the run.
+xcore rf_p rf_n vrail vrail 0 rectifier_core
+rload vrail 0 100k
+chold vrail 0 10p
+.ic v(vrail)=1.0
+.option rshunt=1e12
+
+.include ../spice/rectifier_core.spice
+.include board.spice
+
+.control
+set num_threads=1
+save v(vrail)
+tran 40p 3u 0 40p
+meas tran rail_early_v avg v(vrail) from=2.2u to=2.6u
+meas tran rail_v avg v(vrail) from=2.6u to=3u
+.endc
+.end
