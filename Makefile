@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES = rectifier limiter bias power_good demodulator
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl layout wake checks crossings test clean
+.PHONY: all build netlists rtl layout layout-png wake checks crossings test clean
 all: build wake
 build: netlists rtl layout
 
@@ -31,6 +31,10 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) rectifier_core.gds \
 	  > rectifier_core.log 2>&1 < /dev/null
 	@test -s $@ || (cat build/layout/rectifier_core.log; false)
+
+# The picture in the README, written from the built GDS and committed.
+layout-png: build/layout/rectifier_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/rectifier_core.png
 
 # The schematic that LVS compares: the two leaves without their estimated wire loads.
 build/layout/rectifier_core.spice: build/xschem/rectifier.spice build/xschem/limiter.spice spice/rectifier_core.spice

@@ -20,7 +20,7 @@ heron-wake is a passive 900 MHz wake-up and power-good hard macro in IHP SG13G2 
 |---|---|---|
 | rectifier | xschem/rectifier.sch | rf_p rf_n vrail vss |
 | limiter | xschem/limiter.sch | sense vrail vss |
-| rectifier_core | spice/rectifier_core.spice | rf_p rf_n vrail sense vss |
+| rectifier_core | spice/rectifier_core.spice, layout/rectifier_core.tcl | rf_p rf_n vrail sense vss |
 | bias | xschem/bias.sch | vrail vss ib_pg ib_demod |
 | power_good | xschem/power_good.sch | vrail vss vref ib_pg trim3 trim2 trim1 trim0 hold pgood |
 | demodulator | xschem/demodulator.sch | rf_p rf_n vrail vss ib_demod data |
@@ -71,6 +71,12 @@ iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.
 
 The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
 
+## Layout
+
+![rectifier_core](doc/rectifier_core.png)
+
+rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT bank (q_unit amid eight q_ptat units) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py). heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
+
 ## Building and testing
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Icarus Verilog, Verilator, GNU make and patch, a Python 3 (`$PYTHON_EXE`) with numpy, and the sign-off command `signoff`, which judges the benches against the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -78,6 +84,8 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, 
 | Command | What it does |
 |---|---|
 | `make` | netlists from xschem and trim_sar for Icarus and Verilator, then the wake bench at tt, printing the recovered bits and pgood (about 30 CPU-minutes) |
+| `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with the limiter's resistors from the kit's KLayout PCells) and the schematic that LVS compares |
+| `make layout-png` | doc/rectifier_core.png from the built GDS (doc/layout_png.py) |
 | `make test` | pytest on the Python measurements, then `signoff run` on every configuration in signoff/ |
 | `make checks` | the design review's own rows in bench/review.toml (trimcheck, limdc, and demod at three corners and over 20 mismatch samples), outside CI |
 | `.ci/run` | installs pytest into build/venv, runs `make test` from a clean clone and prints signoff/pending |
@@ -108,4 +116,5 @@ The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,172 s for the benches, 19 s fo
 
 - The limiter senses the rail with an HBT bandgap cell (npn13G2 with rppd and rhigh) in place of the MOS diode stack that the specification describes. A plain two-diode stack driving the same gain stage and shunt, run once in DC outside CI, put its 10 uA knee at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot: a spread of 0.64 V, six times the 1.20 to 1.30 V window, which a gain stage does not remove. The first cut's bandgap cell draws at most 0.68 uA at 1.20 V and at least 1.86 mA at 1.30 V at tt, ss_cold and ff_hot (limdc, without mismatch).
 - The limiter's trip point rises by about 30 mV on a slow rail ramp of 1 mV/us, because its 20 nA cell takes some 30 us to follow. No row sees it, and it stands in signoff/pending.
-- Every row is judged on the schematic. The drawn core, the model, trim_sar's own bench and flow and the datasheet are not built yet, and each stands in signoff/pending with its reason. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
+- Every row of heron_wake is judged on the schematic. The core is drawn, but its extraction is not yet in heron_wake's benches, and the model, trim_sar's own bench and flow and the datasheet are not built yet. Each stands in signoff/pending with its reason.
+- The layout departs from the plan's floorplan in two points. Each pin's Metal5 plane carries its own coupling capacitor and the other half's gate capacitors, so the switches sit beside the gate capacitors that drive them, and only the switch nodes cross the axis. The shunt sits beside the gain stage, and its drain reaches the rectifier's vrail track on Metal4, not a vrail edge. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
