@@ -8,8 +8,8 @@ drc off
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-# The limiter's resistors come from the kit's KLayout PCells, which draw the rhigh and rppd markers that
-# Magic's own generators leave out or break at the last bend.
+# q_ptat and the limiter's resistors come from the kit's KLayout PCells: Magic's own generators give no
+# eight-emitter npn13G2, and leave out the rhigh markers or break them at the last bend.
 set resistors {
 import os, sys
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
@@ -17,18 +17,20 @@ sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
 import klayout.db as db
 import sg13g2_pycell_lib
 layout = db.Layout()
-top = layout.create_cell("limiter_resistors")
-for name, pcell, length, bends in [("r_ptat_high", "rhigh", "69u", 9), ("r_ptat_ppd", "rppd", "67u", 19),
-                                   ("r_tail", "rhigh", "58u", 99)]:
-    variant = layout.create_cell(pcell, "SG13_dev", {"w": "0.5u", "l": length, "b": bends})
+top = layout.create_cell("limiter_pcells")
+for name, pcell, parameters in [("q_ptat_cell", "npn13G2", {"Nx": 8}),
+                                ("r_ptat_high", "rhigh", {"w": "0.5u", "l": "69u", "b": 9}),
+                                ("r_ptat_ppd", "rppd", {"w": "0.5u", "l": "67u", "b": 19}),
+                                ("r_tail", "rhigh", {"w": "0.5u", "l": "58u", "b": 99})]:
+    variant = layout.create_cell(pcell, "SG13_dev", parameters)
     static = layout.convert_cell_to_static(variant.cell_index())
     layout.rename_cell(static, name)
     top.insert(db.CellInstArray(static, db.Trans()))
     layout.delete_cell(variant.cell_index())
-layout.write("limiter_resistors.gds")
+layout.write("limiter_pcells.gds")
 }
 exec $::env(PYTHON_EXE) - << $resistors
-gds read limiter_resistors.gds
+gds read limiter_pcells.gds
 snap internal
 load rectifier_core -force
 
@@ -213,77 +215,65 @@ proc half {side} {
 half p
 half n
 
-# HBT BANK
-# q_unit in the middle of eight q_ptat units, at the npn13G2 cell's own pitch. B and C leave each cell on
-# Metal3 lines along the rows, E goes up at the cell's centre (q_ptat to Metal5, q_unit to Metal4).
-proc hbt_bank {ax ay} {
+# HBT PAIR
+# q_ptat (eight emitters, the kit's PCell) with q_unit (the kit's cell) centred under its emitters, at the
+# cells' own pitch. Bases and collectors leave each device on Metal3 lines, q_ptat's emitters rise to
+# Metal5, and q_unit's collector and emitter run up and down the middle on Metal4.
+proc hbt_pair {ax ay} {
     set ::side_sign 1
-    set pitch_x 6.7
-    set pitch_y 7.11
-    foreach row {-1 0 1} {
-        set cy [expr {$ay + $row * $pitch_y}]
-        foreach column {-1 0 1} {
-            set cx [expr {$ax + $column * $pitch_x}]
-            getcell npn13G2 child 0 0 parent ${cx}um ${cy}um
-            set unit [expr {$row == 0 && $column == 0}]
+    set py [expr {$ay + 7.11}]
+    getcell q_ptat_cell child 0 0 parent [expr {$ax - 6.475}]um ${py}um
+    getcell npn13G2 child 0 0 parent ${ax}um ${ay}um
 
-            # base and collector up to Metal3
-            square via1 $cx [expr {$cy - 1.14}] 0.2
-            r metal2 [expr {$cx - 0.4}] [expr {$cy - 1.34}] [expr {$cx + 0.4}] [expr {$cy - 1.04}]
-            square via2 $cx [expr {$cy - 1.19}] 0.2
-            square via1 $cx [expr {$cy + 1.13}] 0.2
-            r metal2 [expr {$cx - 0.4}] [expr {$cy + 1.03}] [expr {$cx + 0.4}] [expr {$cy + 1.33}]
-            square via2 $cx [expr {$cy + 1.18}] 0.2
-
-            # emitter
-            if {$unit} {
-                set ex [expr {$cx + 0.5}]
-                square via2 $ex $cy 0.2
-                square metal3 $ex $cy 0.4
-                square via3 $ex $cy 0.2
-                square metal4 $ex $cy 0.4
-            } else {
-                set ex [expr {$cx - 0.5}]
-                square via2 $ex $cy 0.2
-                square metal3 $ex $cy 0.4
-                square via3 $ex $cy 0.2
-                square metal4 $ex $cy 0.4
-                square via4 $ex $cy 0.2
-                square metal5 $ex $cy 0.4
-            }
-        }
-
-        # rows: sense on the bases, c2 on the collectors (c1 in the middle of the middle row), ne2 on Metal5
-        set left [expr {$ax - 10.05}]
-        set right [expr {$ax + 10.05}]
-        r metal3 $left [expr {$cy - 1.34}] $right [expr {$cy - 1.04}]
-        if {$row == 0} {
-            r metal3 [expr {$ax - 9.2}] [expr {$cy + 1.03}] [expr {$ax - 6.3}] [expr {$cy + 1.33}]
-            r metal3 [expr {$ax + 6.3}] [expr {$cy + 1.03}] [expr {$ax + 9.2}] [expr {$cy + 1.33}]
-            r metal3 [expr {$ax - 0.4}] [expr {$cy + 1.03}] [expr {$ax + 0.9}] [expr {$cy + 1.33}]
-        } else {
-            r metal3 [expr {$ax - 9.2}] [expr {$cy + 1.03}] [expr {$ax + 9.2}] [expr {$cy + 1.33}]
-        }
-        r metal5 [expr {$ax - 9.7}] [expr {$cy - 0.3}] [expr {$ax + 6.4}] [expr {$cy + 0.3}]
-        foreach x {-9.0 9.0} { square via3 [expr {$ax + $x}] [expr {$cy + 1.18}] 0.2 }
-        square via3 [expr {$ax + 9.8}] [expr {$cy - 1.19}] 0.2
+    # q_ptat: contacts along its base and collector bars, and emitter stacks clear of the middle column
+    foreach x {-6.0 -2.0 2.0 6.0} {
+        set cx [expr {$ax + $x}]
+        square via1 $cx [expr {$py - 1.14}] 0.2
+        r metal2 [expr {$cx - 0.4}] [expr {$py - 1.34}] [expr {$cx + 0.4}] [expr {$py - 1.04}]
+        square via2 $cx [expr {$py - 1.19}] 0.2
+        square via1 $cx [expr {$py + 1.24}] 0.2
+        r metal2 [expr {$cx - 0.4}] [expr {$py + 1.09}] [expr {$cx + 0.4}] [expr {$py + 1.39}]
+        square via2 $cx [expr {$py + 1.24}] 0.2
     }
+    foreach x {-5.5 -1.5 2.5 6.0} {
+        set ex [expr {$ax + $x}]
+        square via2 $ex $py 0.2
+        square metal3 $ex $py 0.4
+        square via3 $ex $py 0.2
+        square metal4 $ex $py 0.4
+        square via4 $ex $py 0.2
+        square metal5 $ex $py 0.4
+    }
+    r metal3 [expr {$ax - 10.05}] [expr {$py - 1.34}] [expr {$ax + 10.05}] [expr {$py - 1.04}]
+    r metal3 [expr {$ax - 7.4}] [expr {$py + 1.04}] [expr {$ax + 9.2}] [expr {$py + 1.44}]
+    r metal5 [expr {$ax - 9.7}] [expr {$py - 0.3}] [expr {$ax + 6.4}] [expr {$py + 0.3}]
+    square via3 [expr {$ax + 9.0}] [expr {$py + 1.24}] 0.2
+    square via3 [expr {$ax + 9.8}] [expr {$py - 1.19}] 0.2
 
-    # columns: c2 on Metal4 at both sides, sense on Metal4 at the right, ne2 on Metal5 at the left
-    set bottom [expr {$ay - 7.11 - 1.4}]
-    set top [expr {$ay + 7.11 + 1.4}]
-    r metal4 [expr {$ax - 9.2}] $bottom [expr {$ax - 8.8}] $top
-    r metal4 [expr {$ax + 8.8}] $bottom [expr {$ax + 9.2}] $top
-    r metal4 [expr {$ax + 9.6}] $bottom [expr {$ax + 10.0}] $top
-    r metal5 [expr {$ax - 9.7}] $bottom [expr {$ax - 9.1}] $top
-
-    # q_unit's collector up and emitter down on Metal4
+    # q_unit: base to the sense line, collector up and emitter down the middle
+    square via1 $ax [expr {$ay - 1.14}] 0.2
+    r metal2 [expr {$ax - 0.4}] [expr {$ay - 1.34}] [expr {$ax + 0.4}] [expr {$ay - 1.04}]
+    square via2 $ax [expr {$ay - 1.19}] 0.2
+    r metal3 [expr {$ax - 0.4}] [expr {$ay - 1.34}] [expr {$ax + 10.05}] [expr {$ay - 1.04}]
+    square via3 [expr {$ax + 9.8}] [expr {$ay - 1.19}] 0.2
+    square via1 $ax [expr {$ay + 1.13}] 0.2
+    r metal2 [expr {$ax - 0.4}] [expr {$ay + 1.03}] [expr {$ax + 0.4}] [expr {$ay + 1.33}]
+    square via2 $ax [expr {$ay + 1.18}] 0.2
+    r metal3 [expr {$ax - 0.4}] [expr {$ay + 1.03}] [expr {$ax + 0.9}] [expr {$ay + 1.33}]
     square via3 [expr {$ax + 0.6}] [expr {$ay + 1.18}] 0.2
-    r metal4 [expr {$ax + 0.4}] [expr {$ay + 0.98}] [expr {$ax + 0.8}] $top
-    r metal4 [expr {$ax + 0.3}] $bottom [expr {$ax + 0.7}] [expr {$ay + 0.2}]
+    r metal4 [expr {$ax + 0.4}] [expr {$ay + 0.98}] [expr {$ax + 0.8}] [expr {$ay + 3.6}]
+    square via2 [expr {$ax + 0.5}] $ay 0.2
+    square metal3 [expr {$ax + 0.5}] $ay 0.4
+    square via3 [expr {$ax + 0.5}] $ay 0.2
+    r metal4 [expr {$ax + 0.3}] [expr {$ay - 8.5}] [expr {$ax + 0.7}] [expr {$ay + 0.2}]
+
+    # columns: c2 and sense on Metal4 at the right, ne2 on Metal5 at the left
+    r metal4 [expr {$ax + 8.8}] [expr {$ay + 5.2}] [expr {$ax + 9.2}] [expr {$py + 1.44}]
+    r metal4 [expr {$ax + 9.6}] [expr {$ay - 1.39}] [expr {$ax + 10.0}] [expr {$py + 1.4}]
+    r metal5 [expr {$ax - 9.7}] [expr {$ay - 8.5}] [expr {$ax - 9.1}] [expr {$py + 0.3}]
 }
 
-hbt_bank 0 -12
+hbt_pair 0 -12
 
 # LIMITER
 # Below the rectifier: the HBT bank in the middle, the mirror, gain stage and shunt at its right, the small

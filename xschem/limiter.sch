@@ -17,12 +17,12 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=sense}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=ne}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
 T {one emitter, 20 nA at the trip point} 140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=q_ptat[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=q_ptat model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=c2}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=sense}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=ne2}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {eight single-emitter units, drawn around q_unit and each with its own area error: Vt ln 8 = 54 mV across R1} 440 50 0 0 0.15 0.15 {}
+T {eight emitters: Vt ln 8 = 54 mV across R1 where the two currents are equal} 440 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=r_ptat_ppd w=0.5e-6 l=67e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l9 lab=ne2}
 C {lab_pin.sym} 500 230 0 0 {name=l10 lab=ne2p}

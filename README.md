@@ -75,7 +75,7 @@ The limiter is still the first cut's. Its cell takes tens of microseconds to fol
 
 ![rectifier_core](doc/rectifier_core.png)
 
-rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT bank (q_unit amid eight q_ptat units) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py). heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
+rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT pair (q_unit centred under q_ptat's eight emitters) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py). heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
 
 ## Building and testing
 
@@ -84,7 +84,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, 
 | Command | What it does |
 |---|---|
 | `make` | netlists from xschem and trim_sar for Icarus and Verilator, then the wake bench at tt, printing the recovered bits and pgood (about 30 CPU-minutes) |
-| `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with the limiter's resistors from the kit's KLayout PCells) and the schematic that LVS compares |
+| `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with q_ptat and the limiter's resistors from the kit's KLayout PCells) and the schematic that LVS compares |
 | `make layout-png` | doc/rectifier_core.png from the built GDS (doc/layout_png.py) |
 | `make test` | pytest on the Python measurements, then `signoff run` on every configuration in signoff/ |
 | `make checks` | the design review's own rows in bench/review.toml (trimcheck, limdc, and demod at three corners and over 20 mismatch samples), outside CI |
