@@ -1,6 +1,3 @@
-# Magic script for rectifier_core: run by `make layout`, writes build/layout/rectifier_core.gds.
-# Coordinates are in um, x = 0 on the differential axis; the rf_p half is drawn at x < 0 and mirrored.
-
 set out [lindex $argv end]
 drc off
 
@@ -49,8 +46,9 @@ proc place {name generator cx cy flip args} {
 
 
 # DRAWING
-# r paints a rectangle in the current half's coordinates (x mirrored by ::side_sign); via and stack put
-# one cut with its landing pads at (x, y).
+# Coordinates are in um with x = 0 on the differential axis. r paints a rectangle in the current half's
+# coordinates (x mirrored by ::side_sign), square one centred on (x, y), and stack one cut of each via
+# from layer to layer with its landing pads.
 
 set side_sign 1
 
