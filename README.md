@@ -31,7 +31,7 @@ Every leaf schematic is its own source and carries the reason for each size besi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit 3b9b09a in a clean clone on 2026-12-25, which ended SIGNOFF OPEN. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused a level that had not settled; such a row fails and stands in signoff/pending with its reason.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit f3e19fe in a clean clone on 2026-12-25, which ended SIGNOFF OPEN for heron_wake and SIGNOFF PASS for rectifier_core. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused a level that had not settled; such a row fails and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The limiter is still the first cut's. Its cell takes tens of microseconds to fol
 
 ![rectifier_core](doc/rectifier_core.png)
 
-rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT pair (q_unit centred under q_ptat's eight emitters) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py). heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
+rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT pair (q_unit centred under q_ptat's eight emitters) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py): every N+ area lies within 9.46 um of a substrate tie against 20 um, and the closest spacing beside a wide line is 0.30 um on Metal4 against 0.24 um. heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
 
 ## Building and testing
 
@@ -94,23 +94,24 @@ While designing, one bench at one corner is run with `signoff sim signoff/heron_
 
 ## Benches
 
-Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit 3b9b09a, taken from its run folders' file times. Eight runs shared the eight cores for most of it, and single-threaded Magic and KLayout runs of the layout work outside CI used a few CPU-minutes alongside. The plan's figure is its CPU time a run; the benches marked as our own have none.
+Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit f3e19fe, taken from its run folders' file times. Eight runs shared the eight cores for most of it, with nothing else on the machine. The plan's figure is its CPU time a run; the benches marked as our own have none.
 
 | Bench | Runs | Longest run | All runs | Plan, a run |
 |---|---|---|---|---|
-| sens | 3 | 7.7 min | 22.6 min | 5 min |
-| pce | 3 | 18.2 min | 52.7 min | 15 min |
-| clamp | 3 | 16.7 min | 50.0 min | 3 min |
-| trim (command) | 63 | 24 s | 20.5 min | 15 s |
-| wake | 3 | 35.9 min | 105.8 min | 15 min |
-| iq | 1 | 19 s | 19 s | 1 min |
+| sens | 3 | 8.2 min | 23.1 min | 5 min |
+| pce | 3 | 17.5 min | 51.2 min | 15 min |
+| clamp | 3 | 16.7 min | 49.3 min | 3 min |
+| trim (command) | 63 | 23 s | 19.8 min | 15 s |
+| wake | 3 | 35.2 min | 104.3 min | 15 min |
+| iq | 1 | 14 s | 14 s | 1 min |
 | stab | 6 | 1 s | 5 s | 10 s |
-| start | 12 | 12 s | 1.1 min | 1 min |
-| limdc (our own) | 40 | 1 s | 10 s | |
-| demod_stop (our own) | 3 | 1.6 min | 4.7 min | |
-| demod_idle (our own) | 23 | 4 s | 57 s | |
+| start | 12 | 10 s | 1.0 min | 1 min |
+| limdc (our own) | 40 | 1 s | 8 s | |
+| demod_stop (our own) | 3 | 1.3 min | 3.7 min | |
+| demod_idle (our own) | 23 | 3 s | 43 s | |
+| core_rail (rectifier_core, our own) | 3 | 25 s | 1.2 min | |
 
-The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,172 s for the benches, 19 s for the planted fault, about 259 CPU-minutes in all. The whole run is bounded by the wake runs, which started 17 minutes in because signoff starts runs in the order of the rows, after those of sens, pce, clamp and trim. CI misses its aim of 30 minutes wall with the longest run under 20. The plan's times for wake are off by more than two, clamp's by more than five since its settled run grew to 40 us, and those for sens, pce and trim by 1.2 to 1.6. ci_time and wake_run_time in signoff/pending carry this.
+The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,134 s for heron_wake's benches, 18 s for the planted fault, about half a minute for rectifier_core's checks and bench, and about 255 CPU-minutes in all. The whole run is bounded by the wake runs, which started 17 minutes in because signoff starts runs in the order of the rows, after those of sens, pce, clamp and trim. CI misses its aim of 30 minutes wall with the longest run under 20. The plan's times for wake are off by more than two, clamp's by more than five since its settled run grew to 40 us, and those for sens, pce and trim by 1.2 to 1.6. ci_time and wake_run_time in signoff/pending carry this.
 
 ## Departures and open items
 
