@@ -66,6 +66,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | demod_stop, demod_stop_carrier (our own) | 0 us | 0 | 0 | 0 | met |
 | demod_idle (our own) | 0 us | 0 | 0 | 0 | met |
 | demod_idle_mismatch (our own) | 0 us | 0 in all 20 samples (tt) | | | met |
+| core_rail (rectifier_core, our own) | at least 1.0 V | 1.198 | 1.211 | 1.177 | met on the extracted core |
 
 iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
 
