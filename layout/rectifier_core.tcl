@@ -7,7 +7,7 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 # q_ptat and the limiter's resistors come from the kit's KLayout PCells: Magic's own generators give no
 # eight-emitter npn13G2, and leave out the rhigh markers or break them at the last bend.
-set resistors {
+set pcells {
 import os, sys
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
@@ -26,7 +26,7 @@ for name, pcell, parameters in [("q_ptat_cell", "npn13G2", {"Nx": 8}),
     layout.delete_cell(variant.cell_index())
 layout.write("limiter_pcells.gds")
 }
-exec $::env(PYTHON_EXE) - << $resistors
+exec $::env(PYTHON_EXE) - << $pcells
 gds read limiter_pcells.gds
 snap internal
 load rectifier_core -force
@@ -234,13 +234,7 @@ proc hbt_pair {ax ay} {
         square via2 $cx [expr {$py + 1.24}] 0.2
     }
     foreach x {-5.5 -1.5 2.5 6.0} {
-        set ex [expr {$ax + $x}]
-        square via2 $ex $py 0.2
-        square metal3 $ex $py 0.4
-        square via3 $ex $py 0.2
-        square metal4 $ex $py 0.4
-        square via4 $ex $py 0.2
-        square metal5 $ex $py 0.4
+        stack [expr {$ax + $x}] $py 2 5 0
     }
     r metal3 [expr {$ax - 10.05}] [expr {$py - 1.34}] [expr {$ax + 10.05}] [expr {$py - 1.04}]
     r metal3 [expr {$ax - 7.4}] [expr {$py + 1.04}] [expr {$ax + 9.2}] [expr {$py + 1.44}]
@@ -260,9 +254,7 @@ proc hbt_pair {ax ay} {
     r metal3 [expr {$ax - 0.4}] [expr {$ay + 1.03}] [expr {$ax + 0.9}] [expr {$ay + 1.33}]
     square via3 [expr {$ax + 0.6}] [expr {$ay + 1.18}] 0.2
     r metal4 [expr {$ax + 0.4}] [expr {$ay + 0.98}] [expr {$ax + 0.8}] [expr {$ay + 3.6}]
-    square via2 [expr {$ax + 0.5}] $ay 0.2
-    square metal3 [expr {$ax + 0.5}] $ay 0.4
-    square via3 [expr {$ax + 0.5}] $ay 0.2
+    stack [expr {$ax + 0.5}] $ay 2 4 0
     r metal4 [expr {$ax + 0.3}] [expr {$ay - 8.5}] [expr {$ax + 0.7}] [expr {$ay + 0.2}]
 
     # columns: c2 and sense on Metal4 at the right, ne2 on Metal5 at the left
@@ -274,7 +266,7 @@ proc hbt_pair {ax ay} {
 hbt_pair 0 -12
 
 # LIMITER
-# Below the rectifier: the HBT bank in the middle, the mirror, gain stage and shunt at its right, the small
+# Below the rectifier: the HBT pair in the middle, the mirror, gain stage and shunt at its right, the small
 # capacitors and c_bypass at its left. vss and vrail reach the rectifier's tracks on Metal4.
 proc limiter {} {
     set ::side_sign 1
