@@ -22,6 +22,15 @@ set num_threads=1
 save v(vrail)
 tran 40p 3u 0 40p
 meas tran rail_early_v avg v(vrail) from=2.2u to=2.6u
-meas tran rail_v avg v(vrail) from=2.6u to=3u
+meas tran rail_late_v avg v(vrail) from=2.6u to=3u
+
+* A rail that still moves by 2 mV or more between the two windows has not settled and gives no figure.
+let drift_mv = 1e3*abs(rail_late_v - rail_early_v)
+print drift_mv
+if drift_mv < 2
+  echo rail_v = $&rail_late_v
+else
+  echo rail_v = failed
+end
 .endc
 .end

@@ -123,7 +123,7 @@ layout/rectifier_core.tcl draws the core in Magic (`make layout`): the rectifier
 - **Floorplan.** The two halves are mirror images about the differential axis. Each pin has a Metal5 plane under the bottom plates of its coupling capacitor and of the other half's two gate capacitors, so the p half's devices sit beside the rf_n pin that drives their gates. Only the switch nodes xp and xn then cross the axis, each on a TopMetal1 track of its own, and both rises to the tracks run to the higher one so that the two nets carry the same metal. Every transistor is the kit's Magic device with a guard ring: ptap rings tied to vss around the NMOS, and each PMOS in an NWell ring on its own body (vrail for the switches, the switch node or gn for the feedforward diodes).
 - **Guard ring against the gate.** With only the top gate contact, the ring moved in and its pSD broke pSD.j at the NMOS gates and pSD.i at the PMOS. Every device keeps both gate contacts, and the spare ones are lengthened for Metal2's minimum area.
 - **Ties on a thin ring.** A via straight onto the 0.16 um ring metal failed V1.c, so each tie has its own Metal1 pad.
-- **Checks.** The kit's KLayout deck (run_drc.py on one thread) found no error in the rectifier apart from the density rules, which a block without fill fails, and `signoff extract` matched its 18 devices against the schematic less its wire loads. With the limiter added, `signoff run signoff/rectifier_core.toml` passes DRC (density rules run only on a finished tile), LVS (38 devices) and extraction, and the core alone holds a rail of 1.198, 1.211 and 1.178 V across 100 kOhm and 10 pF with -13 dBm available (core_rail, extracted, tt, ss_cold, ff_hot, moving less than 1 mV between its last two 0.4 us windows, a run on the branch before the commit that added it to CI). The extracted wiring puts 7.3 fF from each pin to vss against the 10 fF estimated in the schematic, 1.8 and 1.9 fF on gp against 1.5 fF, 4.6 fF on gn against 7.5 fF and 8.2 and 8.6 fF on xn and xp against 8 fF. The schematic's estimates on gn and the switch nodes include 6 fF for the feedforward diodes' NWells, and the extracted netlist was not checked for that well capacitance, since the MOS models carry no well diode.
+- **Checks.** The kit's KLayout deck (run_drc.py on one thread) found no error in the rectifier apart from the density rules, which a block without fill fails, and `signoff extract` matched its 18 devices against the schematic less its wire loads. With the limiter added, `signoff run signoff/rectifier_core.toml` passes DRC (density rules run only on a finished tile), LVS (38 devices) and extraction, and the core alone holds a rail of 1.198, 1.211 and 1.178 V across 100 kOhm and 10 pF with -13 dBm available (core_rail, extracted, tt, ss_cold, ff_hot, moving less than 1 mV between its last two 0.4 us windows, a run on the branch before the commit that added it to CI). The bench now gives no figure when the rail moves by 2 mV or more between those windows. The extracted wiring puts 7.3 fF from each pin to vss against the 10 fF estimated in the schematic, 1.8 and 1.9 fF on gp against 1.5 fF, 4.6 fF on gn against 7.5 fF and 8.2 and 8.6 fF on xn and xp against 8 fF. The schematic's estimates on gn and the switch nodes include 6 fF for the feedforward diodes' NWells, and the extracted netlist was not checked for that well capacitance, since the MOS models carry no well diode.
 - **Rules on the GDS.** heron_wake/rules.py, run by `make test` in the `.ci/run` of f3e19fe, puts every N+ area outside a well within 9.46 um of a substrate tie (LU.b, 20 um), and finds the closest spacings beside wide lines at 1.15 um on Metal1, 0.37 um on Metal3 and 0.30 um on Metal4 (0.22 and 0.24 um needed) and 1.3 um on Metal5 beside the pin planes (0.6 um needed beside lines over 10 um). No Metal2 or TopMetal2 pair falls under the rules.
 - **First figure on the drawn rectifier.** A sens run at tt outside CI, on the netlists of the `.ci/run` of 3b9b09a with the extracted rectifier in place of its schematic (the limiter and the other blocks still from their schematics, and the extraction from before the vss tie of mn_feedback_gp's ring and the longer rise on xn), read -14.418 dBm against -14.380 dBm on the schematic, with 22.1 fF of differential pin capacitance against 23.2 fF.
 - **HBT pair.** The kit's npn13G2 cell from sg13g2_pr.gds, read with `gds readonly true`, passes the deck, but it has one emitter, and signoff's notes on the kit say that Magic's own npn generator gives GDS that the deck refuses (not tried here). A first bank drew q_ptat as eight of those cells around q_unit, with the schematic changed to match. It passed DRC and LVS and left the limiter's DC sweep and loop as they were (limdc without mismatch: knee 1.265, 1.250 and 1.219 V; stab 60.0, 62.4 and 58.3 degrees), and under mismatch at tt it cut the samples outside the window from 10 to 5 at 1.20 V and from 15 to 10 at 1.30 V, still missing both rows. But the clamp bench at tt with the nine HBTs did not finish within its 20 minutes, against 15 to 17 minutes with two, so the change was taken back. q_ptat is now the kit's KLayout PCell with eight emitters, which LVS reads as the schematic's single Nx=8 device, and q_unit sits centred under its emitters.
