@@ -11,7 +11,7 @@ COLUMNS = ("rail_early", "rail", "hold_early", "hold", "pin_early", "pin", "vsin
 TARGET_V = 1.0
 CARRIER_HZ = 900e6
 STILL_V = 0.5e-3        # a rail that moved less than this between the windows counts as settled
-REACH_V = 0.04          # V, twice the longest carry of the sign-off runs (23 mV); further is not trusted
+REACH_V = 0.04          # V, 1.5 times the longest carry of the sign-off runs (26.5 mV); further is not trusted
 REACH_STEPS = 4         # other quantities are carried at most this many window steps
 
 
