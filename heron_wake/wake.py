@@ -42,6 +42,8 @@ def figures(columns):
         "rail_at_pgood_v": math.nan if rise is None else float(np.interp(rise, time, rail)),
         "pgood_at_us": math.nan if rise is None else 1e6 * rise,
         "rail_min_v": float(rail[during].min()),
+        # over the whole run: the cold start's overshoot and each return of the carrier after a gap
+        "rail_max_v": float(rail.max()),
         "rail_margin_mv": 1000 * (float(rail[during].min()) - FALL_MAX_V),
         "data_off_high_us": data_high_us,
         "pgood_off_us": pgood_off_us,
@@ -62,7 +64,7 @@ def show(folder):
     print("pgood     " + ("never rose" if math.isnan(edge) else
                           f"rose at {edge:.2f} us with the rail at {found['rail_at_pgood_v']:.4f} V, "
                           f"low for {found['pg_low_us']:.3f} us during the pattern"))
-    print(f"rail      lowest {found['rail_min_v']:.4f} V during the pattern")
+    print(f"rail      lowest {found['rail_min_v']:.4f} V during the pattern, highest {found['rail_max_v']:.4f} V in the run")
     print("tail      " + ("pgood never fell after the carrier stopped" if math.isnan(found["pgood_off_us"]) else
                           f"pgood fell {found['pgood_off_us']:.2f} us after the carrier stopped, "
                           f"data high for {found['data_off_high_us']:.3f} us before it"))

@@ -42,6 +42,15 @@ def test_clean_wake():
     assert found["rail_margin_mv"] == pytest.approx(1000 * (RAIL - 0.1 - 0.900), abs=1e-6)
 
 
+def test_highest_rail_is_taken_over_the_whole_run():
+    assert wake.figures(run())["rail_max_v"] == pytest.approx(RAIL)
+    for moment, height in ((11e-6, 0.11), (37.3e-6, 0.115)):
+        bumped = run()
+        spike = (bumped["time"] > moment) & (bumped["time"] < moment + 50e-9)
+        bumped["vrail"] = bumped["vrail"] + height * spike
+        assert wake.figures(bumped)["rail_max_v"] == pytest.approx(RAIL + height)
+
+
 def test_pgood_rising_on_the_ramp_reads_the_rail_there():
     found = wake.figures(run(pgood_rise=8e-6))
     assert found["rail_at_pgood_v"] == pytest.approx(0.8 * RAIL, abs=0.01)
