@@ -43,6 +43,7 @@ Rectifier and limiter
 - **pce run too long.** Gear at 20 ps steps took 24 minutes a run at tt with three other runs on the machine (30 minutes in the sign-off run). pce now integrates with the trapezoidal method at 40 ps steps, which took 14.1 minutes in the same conditions. On the first cut's netlists at tt it gave a peak PCE of 73.83% against 73.65% and a range of 7.29 dB against 7.31 dB. In a 0.8 us run near a 1.3 V rail, against a 5 ps gear run, it came within 3.2 mV of rail and 0.9% of pin power, where gear at 20 ps came within 2.1 mV and 0.03%. sens keeps gear at 20 ps. Only tt was compared.
 - **Limiter lags a rising rail under a steady carrier (not fixed).** pce reads each 0.25 dB level 0.5 us after its step, while the limiter takes tens of microseconds to settle. In scratch runs at tt on the first cut's netlists, each level from -13.0 to -12.0 dBm was started from its settled rail in the pce run (1.18 to 1.22 V) with the limiter at its DC state for that rail, and held 6 us. The rail rose to 1.213 V at -13.0 dBm, 1.253 V at -12.75 dBm and 1.322 and 1.345 V at -12.25 and -12.0 dBm, while the limiter drew at most 0.96 uA, where its DC sweep gives about 2 mA at 1.30 V. The cell does not follow a rail that rises by tens of millivolts, so the upper 80% crossing of pce is set by the limiter's response rather than its static window, and the levels were not held long enough to give a settled range. It stands in the pending list.
 - **Clamp read on a rising rail.** The first cut's clamp row took rail_max_v at the last step of a 12 us run while the rail still rose toward the static trip point. The clamp bench now adds a settled run, which starts from the limiter's static clamp at 1 mA (a preset current on the rail that hands over to the carrier within 20 ns), and rail_max_v is printed only when the rail's slope over its last 2 us is within 0.2 mV/us.
+- **Clamp blind to the reader's pattern.** The clamp bench ran a cold start and a settled run under a steady carrier, so it never saw the rail in a gap, the shunt letting go when the carrier stops, or the carrier's return, and its cold-start maximum was the last sample of a rising rail (7.9995 us at every corner in the CI run of 4a042e6). The bench now runs one 13.5 us transient into 200 pF: the +5 dBm cold start to 3 us, then chips of on, off off, on on, off at +5 dBm and the carrier's return at -8 dBm after a two-chip gap. rail_max_v is the highest rail of the whole run and prints as failed when it falls in the last 0.5 us, gap_min_v is the lowest rail in the gaps at +5 dBm (row clamp_gap, at least 1.00 V), and the 40 us settled run is gone. A second mode runs the cold start alone into 10 pF (row clamp_fast), and a third holds the rail at 1.32 V with sense on 1.0 V, so that the shunt stays off, and -11 dBm available. There the source takes what the rectifier delivers beyond its loads, and the stress figures print as failed unless that surplus is positive. The deck carries the bias and the demodulator, whose eight devices on the coupled pin nodes join the stress table, and the thin-oxide gate (1.65 V), the thin-oxide drain-source (1.5 V) and the thick-oxide devices (3.3 V) are judged apart. On the first cut's core at tt (clamp, schematic, one run of each mode) the rail never reached the limiter in the 3 us cold start (1.058 V at its end, 1.082 V at the end of the 10 pF run), fell to 0.858 V in the +5 dBm gaps because the saturated gain stage held the shunt on, and peaked at 1.198 V; the gate stress read 2.69 V and |Vds| 1.79 V, and with the rail held at 1.32 V the rectifier delivered 6.6 uA beyond its loads with 2.17 V of gate stress and 1.50 V of |Vds|. The full run took 13 minutes with six other runs on the machine.
 - **Stab read one current and one crossing.** The first cut's stab bench fed 0.35 mA only and took the phase at the first unity crossing, and a loop of the wrong sign would have read 270 degrees and passed. The bench now runs at 22 uA, 0.35 mA and 1.6 mA (the shunt's knee, mid current and the most that +5 dBm delivers at ff_hot), and heron_wake.stab takes the worst phase over every unity crossing, with the phase followed from 0 degrees at the lowest frequency. pm_deg prints as failed unless the loop gain there exceeds 1 at a phase within 30 degrees of 0.
 
 Repaired limiter, not in the design
