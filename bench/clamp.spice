@@ -21,7 +21,7 @@ xboard rf_p rf_n env board pav_dbm={pav_dbm}
 
 * CORE, BLOCKS AND STORAGE
 * 25 units of 73 um square make the 200 pF of heron_wake, bottom plates on vss; 16.3 um units make 10 pF.
-xcore rf_p rf_n vrail sense 0 rectifier_core
+xcore rf_p rf_n vrail sense 0 0 rectifier_core
 xbias vrail 0 ib_pg ib_demod bias
 xdemod rf_p rf_n vrail 0 ib_demod data demodulator
 xdata_load data_bar data vrail 0 sg13g2_inv_1

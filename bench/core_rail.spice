@@ -8,7 +8,7 @@ xboard rf_p rf_n env board pav_dbm={pav_dbm}
 
 * CORE AND LOAD
 * sense is tied to vrail as in heron_wake. 10 pF lets the rail settle within the run.
-xcore rf_p rf_n vrail vrail 0 rectifier_core
+xcore rf_p rf_n vrail vrail 0 0 rectifier_core
 rload vrail 0 100k
 chold vrail 0 10p
 .ic v(vrail)=1.0

@@ -12,7 +12,7 @@ xboard rf_p rf_n env board pav_dbm={pav_dbm}
 
 * RECTIFIER CORE
 * The limiter's sense is tied to the rail, as in heron_wake.
-xcore rf_p rf_n vrail vrail 0 rectifier_core
+xcore rf_p rf_n vrail vrail 0 0 rectifier_core
 
 * BLOCKS
 xbias vrail 0 ib_pg ib_demod bias

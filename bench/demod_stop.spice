@@ -12,7 +12,7 @@ venvelope carrier 0 pwl(0 1 6u 1 6.02u 0)
 xboard rf_p rf_n carrier board pav_dbm=-8
 
 * RECTIFIER CORE AND BLOCKS
-xcore rf_p rf_n vrail vrail 0 rectifier_core
+xcore rf_p rf_n vrail vrail 0 0 rectifier_core
 xbias vrail 0 ib_pg ib_demod bias
 xdemod rf_p rf_n vrail 0 ib_demod data demodulator
 xdata_load data_bar data vrail 0 sg13g2_inv_1

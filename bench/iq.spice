@@ -31,7 +31,7 @@ vam_core split_rail rail_core 0
 vam_bias split_rail rail_bias 0
 vam_pg split_rail rail_pg 0
 vam_demod split_rail rail_demod 0
-xsplit_core split_rf_p split_rf_n rail_core rail_core 0 rectifier_core
+xsplit_core split_rf_p split_rf_n rail_core rail_core 0 0 rectifier_core
 xsplit_bias rail_bias 0 split_ib_pg split_ib_demod bias
 xsplit_pg rail_pg 0 split_vref_pin split_ib_pg rail_pg 0 0 0 0 split_pgood power_good
 xsplit_demod split_rf_p split_rf_n rail_demod 0 split_ib_demod split_data demodulator

@@ -4,7 +4,7 @@
 
 * RAIL
 vrail vrail 0 {vdd}
-xlimiter vrail vrail 0 limiter
+xlimiter vrail vrail 0 0 limiter
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ vpin_n board_n rf_n 0
 * analog blocks share one ammeter; trim code 1000, no hysteresis hold.
 xrectifier rf_p rf_n rect_out 0 rectifier
 vam_rect rect_out vrail 0
-xlimiter limiter_sense limiter_rail 0 limiter
+xlimiter limiter_sense limiter_rail 0 0 limiter
 vam_limiter_sense vrail limiter_sense 0
 vam_limiter_rail vrail limiter_rail 0
 vam_blocks vrail blocks 0

@@ -16,7 +16,7 @@ vpin_n board_n rf_n 0
 
 * MACRO
 * The analog blocks of heron_wake on a 10 pF hold capacitor, trim code 1000, no hysteresis hold.
-xcore rf_p rf_n vrail vrail 0 rectifier_core
+xcore rf_p rf_n vrail vrail 0 0 rectifier_core
 xbias vrail 0 ib_pg ib_demod bias
 xpg vrail 0 vref_pin ib_pg vrail 0 0 0 0 pgood power_good
 xdemod rf_p rf_n vrail 0 ib_demod data demodulator

@@ -9,7 +9,7 @@ rload vrail 0 100k
 cload vrail 0 {cload}
 venv env 0 0
 xboard rf_p rf_n env board
-xcore rf_p rf_n vrail sense 0 rectifier_core
+xcore rf_p rf_n vrail sense 0 0 rectifier_core
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point only, and the capacitor injects the test signal.

@@ -1,7 +1,7 @@
 .subckt heron_wake rf_p rf_n vrail vss vref trim3 trim2 trim1 trim0 hold pgood data rst_n start clk
 
 * BLOCKS
-xcore rf_p rf_n vrail vrail vss rectifier_core
+xcore rf_p rf_n vrail vrail vss vss rectifier_core
 xbias vrail vss ib_pg ib_demod bias
 xpg vrail vss vref ib_pg trim3 trim2 trim1 trim0 hold pgood power_good
 xdemod rf_p rf_n vrail vss ib_demod data demodulator

@@ -10,7 +10,8 @@ T {The trip point rises with the rail's rate of rise, about 30 mV at 1 mV/us, be
 T {17 MOhm tail take some 30 us to follow. A rise faster than about 0.2 V/us trips it early instead.} 0 -770 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -400 0 0 {name=p1 lab=sense}
 C {iopin.sym} 0 -370 0 0 {name=p2 lab=vrail}
-C {iopin.sym} 0 -340 0 0 {name=p3 lab=vss}
+C {iopin.sym} 0 -340 0 0 {name=p3 lab=shunt}
+C {iopin.sym} 0 -310 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=q_unit model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=sense}
@@ -74,7 +75,7 @@ T {24 fF Miller: phase margin 56 deg or more with 10 pF and 200 pF on the rail} 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=mn_shunt l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=vrail}
 C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=gate}
-C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=shunt}
 C {lab_pin.sym} 1420 0 0 1 {name=l40 lab=vss}
 T {4 um: 1.9 mA at 1.3 V at ss_cold, 58 nA of leakage at 1.0 V at ff_hot} 1340 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=w_c1 model=cparasitic C=1f spiceprefix=X}
