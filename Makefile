@@ -28,6 +28,8 @@ layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice
 
 build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	@mkdir -p build/layout
+	@# Magic loads a saved rectifier_core.mag in place of an empty cell, so an earlier build is removed first.
+	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) rectifier_core.gds \
 	  > rectifier_core.log 2>&1 < /dev/null
 	@test -s $@ || (cat build/layout/rectifier_core.log; false)
