@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES = rectifier limiter bias power_good demodulator
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl layout layout-png wake checks crossings test clean
+.PHONY: all build netlists rtl layout layout-png wake logic flow checks crossings test clean
 all: build wake
 build: netlists rtl layout
 
@@ -55,6 +55,19 @@ build/rtl/trim_sar.so: rtl/trim_sar.sv
 	cp $< build/rtl/verilator/trim_sar.v
 	cd build/rtl/verilator && ngspice vlnggen trim_sar.v > vlnggen.log 2>&1
 	cp build/rtl/verilator/trim_sar.so $@
+
+# LOGIC BENCHES
+# trim_sar's self-checking testbench and its reset test, compiled afresh at every run.
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/trim_sar_tb.vvp rtl/trim_sar.sv bench/trim_sar_tb.sv
+	iverilog -g2012 -o build/logic/trim_sar_reset.vvp rtl/trim_sar.sv bench/trim_sar_reset.sv
+	vvp -n build/logic/trim_sar_tb.vvp
+	vvp -n build/logic/trim_sar_reset.vvp
+
+# The stock OpenROAD flow on trim_sar in build/flow, with its routing violations and slack.
+flow:
+	$(PYTHON) -m heron_wake.flow
 
 # MAIN JOB
 # The whole circuit wakes from 0 V at typical: the recovered bits and pgood.
