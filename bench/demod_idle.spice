@@ -21,10 +21,15 @@ xdata_load data_bar data vrail 0 sg13g2_inv_1
 .include ../spice/rectifier_core.spice
 .include board.spice
 
+* At ss_cold gmin and source stepping failed and the run began from ngspice's transient fallback, with thr
+* still rising at 40 us. 1 TOhm from every node (about 1 pA each), as in the RF decks, lets the operating
+* point converge.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vrail) v(data) v(xdemod.env) v(xdemod.thr)
 tran 20n 40u
-linearize v(vrail) v(data) v(xdemod.env) v(xdemod.thr)
+* Every time step is written, so that a short glitch of data is seen.
 wrdata demod_idle.txt v(vrail) v(data) v(xdemod.env) v(xdemod.thr)
 .endc

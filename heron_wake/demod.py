@@ -16,6 +16,10 @@ IDLE_COLUMNS = ("vrail", "data", "env", "thr")
 STOP_QUIET_S = ook.HOLD_FROM * ook.CHIP_S
 # The idle bench's first 10 us let the bias and the detectors settle from the operating point.
 IDLE_FROM_S = 10e-6
+# thr's mean over the run's last two windows of this length must agree within IDLE_STILL_V, else the
+# detectors have not settled and the run gives no figure.
+IDLE_WINDOW_S = 5e-6
+IDLE_STILL_V = 1e-3
 
 
 def sampled(time, signal, bits=ook.PATTERN):
@@ -60,11 +64,26 @@ def stop_figures(columns):
     }
 
 
+def window_mean(time, signal, begin, end):
+    """Time average of a signal over [begin, end], on every time step."""
+    grid = np.union1d(time[(time > begin) & (time < end)], [begin, end])
+    values = np.interp(grid, time, signal)
+    return float(np.sum(np.diff(grid) * (values[:-1] + values[1:]) / 2) / (end - begin))
+
+
 def idle_figures(columns):
     """No carrier: data must stay low once the blocks have settled."""
     time, rail, data = columns["time"], columns["vrail"], columns["data"]
     if time[-1] <= IDLE_FROM_S:
         raise WaveformError(f"the run ends at {time[-1]:g} s, before data is judged from {IDLE_FROM_S:g} s")
+    if time[-1] - 2 * IDLE_WINDOW_S < IDLE_FROM_S:
+        raise WaveformError(f"the run ends at {time[-1]:g} s, too soon for two windows of {IDLE_WINDOW_S:g} s "
+                            f"after {IDLE_FROM_S:g} s")
+    late = window_mean(time, columns["thr"], time[-1] - IDLE_WINDOW_S, time[-1])
+    early = window_mean(time, columns["thr"], time[-1] - 2 * IDLE_WINDOW_S, time[-1] - IDLE_WINDOW_S)
+    if abs(late - early) > IDLE_STILL_V:
+        raise WaveformError(f"thr still moves from {1e3 * early:.1f} to {1e3 * late:.1f} mV over the last "
+                            f"two windows of {1e6 * IDLE_WINDOW_S:g} us")
     settled = time >= IDLE_FROM_S
     return {
         "idle_high_us": 1e6 * ook.high_time(time, data, rail, IDLE_FROM_S, time[-1]),

@@ -236,6 +236,42 @@ def test_short_idle_run_fails():
         demod.idle_figures({name: values[keep] for name, values in columns.items()})
 
 
+def drifting(total_v):
+    """thr rising by total_v over the whole 40 us run, as at ss_cold from a transient start."""
+    columns = idle()
+    columns["thr"] = columns["thr"] + total_v * columns["time"] / 40e-6
+    return columns
+
+
+def test_thr_rising_12_mv_in_40_us_gives_no_figure():
+    with pytest.raises(WaveformError, match="thr still moves from 169.8 to 171.2 mV"):
+        demod.idle_figures(drifting(0.012))
+
+
+def test_thr_falling_gives_no_figure_either():
+    with pytest.raises(WaveformError, match="still moves"):
+        demod.idle_figures(drifting(-0.012))
+
+
+def test_thr_moving_less_than_a_millivolt_between_windows_is_settled():
+    # 0.9 mV between the means of the last two 5 us windows
+    assert demod.idle_figures(drifting(0.0072))["idle_gap_mv"] == pytest.approx(80 + 7.2 / 4, abs=0.05)
+
+
+def test_a_step_of_thr_in_the_last_window_gives_no_figure():
+    columns = idle()
+    columns["thr"][columns["time"] > 37e-6] += 0.005
+    with pytest.raises(WaveformError, match="still moves"):
+        demod.idle_figures(columns)
+
+
+def test_idle_run_too_short_for_two_windows_fails():
+    columns = idle()
+    keep = columns["time"] < 19e-6
+    with pytest.raises(WaveformError, match="too soon"):
+        demod.idle_figures({name: values[keep] for name, values in columns.items()})
+
+
 def test_unknown_bench_fails(tmp_path):
     with pytest.raises(SystemExit):
         demod.main(["--bench", "demod_nothing", str(tmp_path)])
