@@ -33,6 +33,6 @@ xdata_load data_bar data vrail 0 sg13g2_inv_1
 set num_threads=1
 save v(vrail) v(data) v(carrier) v(xdemod.env) v(xdemod.thr)
 tran 10n 66u
-linearize v(vrail) v(data) v(carrier) v(xdemod.env) v(xdemod.thr)
+* Every time step is written, so that a short glitch of data is seen.
 wrdata demod_stop.txt v(vrail) v(data) v(carrier) v(xdemod.env) v(xdemod.thr)
 .endc

@@ -12,9 +12,10 @@ CHIP_S = 1e-6
 START_S = 25e-6
 EDGE_S = 20e-9
 SAMPLE_AT = 0.75  # share of a chip after its start, late enough for the comparator's delay
-# A chip is read from every point between these shares of its length, so that a glitch inside it is seen.
+# Each run of equal chips is read at every time step from this share of a chip after the carrier edge that
+# starts it to the edge that ends it, so that a glitch anywhere in it, chip boundaries included, is seen.
 # 0.3 leaves room for the comparator's delay (at most 200 ns) and the envelope's fall.
-HOLD_FROM, HOLD_TO = 0.3, 0.95
+HOLD_FROM = 0.3
 
 
 def chips(bits):
@@ -39,34 +40,45 @@ def pattern_end(bits=PATTERN, start=START_S, chip=CHIP_S):
     return start + 2 * len(bits) * chip
 
 
-def chip_levels(time, data, rail, count=len(PATTERN), start=START_S, chip=CHIP_S, hold=(HOLD_FROM, HOLD_TO)):
-    """Each chip's level against half the rail: 1 or 0 where data holds it at every point of the chip's
-    hold window, None where data crosses half the rail inside it."""
+def runs(bits=PATTERN):
+    """(first chip, chip after the last) of each run of equal chips in the sent pattern."""
+    sent = chips(bits)
+    found, first = [], 0
+    for index in range(1, len(sent) + 1):
+        if index == len(sent) or sent[index] != sent[first]:
+            found.append((first, index))
+            first = index
+    return found
+
+
+def chip_levels(time, data, rail, bits=PATTERN, start=START_S, chip=CHIP_S, hold_from=HOLD_FROM):
+    """Each chip's level against half the rail: 1 or 0 where data holds it at every point of its run's
+    window, None for every chip of a run in whose window data crosses half the rail."""
     time, data, rail = (np.asarray(values, dtype=float) for values in (time, data, rail))
-    last = start + (2 * count - 1 + hold[1]) * chip
+    last = pattern_end(bits, start, chip)
     if time.ndim != 1 or data.shape != time.shape or rail.shape != time.shape:
         raise WaveformError("data and the rail need one value at every time point")
     if time.size < 2 or time[0] > start or time[-1] < last:
         raise WaveformError(f"the waveform does not span the pattern from {start:g} s to {last:g} s")
     levels = []
-    for index in range(2 * count):
-        begin, end = start + (index + hold[0]) * chip, start + (index + hold[1]) * chip
+    for first, after in runs(bits):
+        begin, end = start + (first + hold_from) * chip, start + after * chip
         moments = np.union1d(time[(time > begin) & (time < end)], [begin, end])
         high = np.interp(moments, time, data) > 0.5 * np.interp(moments, time, rail)
-        levels.append(1 if high.all() else 0 if not high.any() else None)
+        levels += [1 if high.all() else 0 if not high.any() else None] * (after - first)
     return levels
 
 
-def symbols(time, data, rail, count=len(PATTERN), start=START_S, chip=CHIP_S):
+def symbols(time, data, rail, bits=PATTERN, start=START_S, chip=CHIP_S):
     """The recovered bits, as a string of 0 and 1 with x for a chip pair that is no Manchester symbol."""
-    levels = chip_levels(time, data, rail, count, start, chip)
+    levels = chip_levels(time, data, rail, bits, start, chip)
     names = {(1, 0): "1", (0, 1): "0"}
     return "".join(names.get(pair, "x") for pair in zip(levels[0::2], levels[1::2]))
 
 
 def decode(time, data, rail, bits=PATTERN, start=START_S, chip=CHIP_S):
     """Bit errors in the recovered pattern, a chip pair that is no symbol counting as one."""
-    got = symbols(time, data, rail, len(bits), start, chip)
+    got = symbols(time, data, rail, bits, start, chip)
     return sum(read != str(bit) for read, bit in zip(got, bits))
 
 

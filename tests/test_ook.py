@@ -52,15 +52,41 @@ def test_inverted_data_is_every_bit_wrong():
     assert ook.decode(time, RAIL - data, rail) == len(ook.PATTERN)
 
 
-def test_one_flipped_chip_is_one_error():
+def test_one_flipped_chip_voids_its_run():
+    # chips 3 and 4 are both on and read as one window, so flipping chip 4 loses bits 1 and 2
     time, data, rail = recovered(ook.PATTERN)
     moment = ook.START_S + 4.5 * ook.CHIP_S
     data[np.abs(time - moment) < 0.4e-6] = RAIL - data[np.abs(time - moment) < 0.4e-6]
+    assert ook.symbols(time, data, rail) == "1xx10010"
+    assert ook.decode(time, data, rail) == 2
+
+
+def test_a_flipped_chip_alone_in_its_run_is_one_error():
+    time, data, rail = recovered(ook.PATTERN)
+    moment = ook.START_S + 5.5 * ook.CHIP_S
+    data[np.abs(time - moment) < 0.3e-6] = RAIL - data[np.abs(time - moment) < 0.3e-6]
+    assert ook.symbols(time, data, rail) == "10x10010"
     assert ook.decode(time, data, rail) == 1
 
 
 def test_symbols_read_back_the_pattern():
-    assert ook.symbols(*recovered((1, 1, 0, 1, 0, 0, 0, 1))) == "11010001"
+    bits = (1, 1, 0, 1, 0, 0, 0, 1)
+    assert ook.symbols(*recovered(bits), bits=bits) == "11010001"
+
+
+def test_runs_of_equal_chips():
+    # 1 0 1 is on off, off on, on off
+    assert ook.runs((1, 0, 1)) == [(0, 1), (1, 3), (3, 5), (5, 6)]
+
+
+def test_a_glitch_at_a_boundary_inside_a_run_is_seen():
+    # chips 1 and 2 are both off, so no carrier edge lies at their boundary; 350 ns high across it, from
+    # 0.95 to 1.3 of chip 1, lay outside every chip's old window of 0.3 to 0.95
+    time, data, rail = recovered(ook.PATTERN)
+    begin = ook.START_S + 1.95 * ook.CHIP_S
+    data[(time > begin) & (time < begin + 350e-9)] = RAIL
+    assert ook.symbols(time, data, rail) == "xx110010"
+    assert ook.decode(time, data, rail) == 2
 
 
 def test_a_pair_of_equal_chips_is_no_symbol():
@@ -103,7 +129,8 @@ def test_one_step_glitch_on_an_uneven_grid_is_seen():
     data = np.interp(time, *recovered(ook.PATTERN)[:2])
     data[time == moment] = RAIL
     rail = np.full_like(time, RAIL)
-    assert ook.symbols(time, data, rail) == "x0110010"
+    # chips 1 and 2 are both off and read as one window, so the glitch loses bits 0 and 1
+    assert ook.symbols(time, data, rail) == "xx110010"
 
 
 def test_decode_refuses_a_short_waveform():
