@@ -1,21 +1,20 @@
 * heron-wake power conversion efficiency against pin power, steady-rail set-up
 
-.param vdd=1.2 vref=0.6 ptop=-10.5
+.param vdd=1.2 vref=0.6 ptop=-11.0
 
 * READER
-* 1 dB steps from -22 dBm to -14 dBm held 0.7 us, then 0.25 dB steps from -13.25 dBm to ptop held
-* 0.5 us, where the limiter sets the upper end of the range. Amplitudes are relative to ptop.
-venv env 0 pwl(0 0.26607 1.00u 0.26607 1.02u 0.29854 1.70u 0.29854
-+ 1.72u 0.33497 2.40u 0.33497 2.42u 0.37584 3.10u 0.37584
-+ 3.12u 0.42170 3.80u 0.42170 3.82u 0.47315 4.50u 0.47315
-+ 4.52u 0.53088 5.20u 0.53088 5.22u 0.59566 5.90u 0.59566
-+ 5.92u 0.66834 6.60u 0.66834 6.62u 0.72862 7.10u 0.72862
-+ 7.12u 0.74989 7.60u 0.74989 7.62u 0.77179 8.10u 0.77179
-+ 8.12u 0.79433 8.60u 0.79433 8.62u 0.81752 9.10u 0.81752
-+ 9.12u 0.84140 9.60u 0.84140 9.62u 0.86596 10.10u 0.86596
-+ 10.12u 0.89125 10.60u 0.89125 10.62u 0.91728 11.10u 0.91728
-+ 11.12u 0.94406 11.60u 0.94406 11.62u 0.97163 12.10u 0.97163
-+ 12.12u 1.00000 12.60u 1.00000)
+* 1 dB steps from -22 dBm to -14 dBm held 0.7 us, then 0.25 dB steps from -12.25 dBm to ptop held 2.5 us,
+* where the limiter sets the upper end of the range. The upper 80% crossing lay between -12.0 and -11.25 dBm
+* at tt, ss_cold and ff_hot, and the upper steps keep one level of margin on each side, since each held level
+* costs about 3 CPU-minutes. Amplitudes are relative to ptop.
+venv env 0 pwl(0 0.28184 1.00u 0.28184 1.02u 0.31623 1.70u 0.31623
++ 1.72u 0.35481 2.40u 0.35481 2.42u 0.39811 3.10u 0.39811
++ 3.12u 0.44668 3.80u 0.44668 3.82u 0.50119 4.50u 0.50119
++ 4.52u 0.56234 5.20u 0.56234 5.22u 0.63096 5.90u 0.63096
++ 5.92u 0.70795 6.60u 0.70795 6.62u 0.86596 9.10u 0.86596
++ 9.12u 0.89125 11.60u 0.89125 11.62u 0.91728 14.10u 0.91728
++ 14.12u 0.94406 16.60u 0.94406 16.62u 0.97163 19.10u 0.97163
++ 19.12u 1.00000 21.60u 1.00000)
 xboard board_p board_n env board pav_dbm={ptop}
 vpin_p board_p rf_p 0
 vpin_n board_n rf_n 0
@@ -56,17 +55,17 @@ chold hold 0 10p
 set num_threads=1
 save v(vrail) v(rf_p) v(rf_n) i(vpin_p) i(vpin_n) i(vam_rect) i(vam_limiter_sense) i(vam_limiter_rail)
 + i(vam_blocks) i(vam_load) i(vam_hold)
-tran 40p 12.6u 0 40p
+tran 40p 21.6u 0 40p
 let pin = (v(rf_p) - v(rf_n))*(i(vpin_p) - i(vpin_n))/2
 let limiter = i(vam_limiter_sense) + i(vam_limiter_rail)
 
 * LEVELS
 * Each level is read in its last two windows of 0.2 us, 180 whole carrier cycles each.
 compose level_end values 1.0u 1.7u 2.4u 3.1u 3.8u 4.5u 5.2u 5.9u 6.6u
-+ 7.1u 7.6u 8.1u 8.6u 9.1u 9.6u 10.1u 10.6u 11.1u 11.6u 12.1u 12.6u
++ 9.1u 11.6u 14.1u 16.6u 19.1u 21.6u
 let n = length(level_end)
 let level = vector(n)
-let pav_v = (level lt 9)*(-22 + level) + (level ge 9)*(-13.25 + 0.25*(level - 9))
+let pav_v = (level lt 9)*(-22 + level) + (level ge 9)*(-12.25 + 0.25*(level - 9))
 let rail_e = vector(n)
 let rail_l = vector(n)
 let hold_e = vector(n)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .sens import extrapolate, settle
+from .sens import REACH_STEPS, STILL_V, extrapolate
 from .waveform import WaveformError, report
 
 QUANTITIES = ("rail", "hold", "pin", "rect", "load", "blocks", "limiter")
@@ -12,12 +12,86 @@ COLUMNS = tuple(name for quantity in QUANTITIES for name in (f"{quantity}_early"
 SHARE = 0.8             # of the peak, for the range
 # The 1 dB levels are held 0.7 us and carried up to 43 mV at tt; a level further from settling is not trusted.
 REACH_V = 0.1
+# Levels below this power set the reference slope; the limiter draws nothing there.
+REFERENCE_BELOW_DBM = -14.0
+SLOPE_SPAN = (0.5, 2.0)         # a level's own slope against the reference
+BLOCKS_MOVE = 0.10              # largest change of the blocks' current between the windows
+# A level whose rail moved less than STILL_V, with less current into the hold capacitor than moves the
+# deck's 10 pF by STILL_V within one 0.2 us window, is taken as it is.
+REST_A = 10e-12 * STILL_V / 0.2e-6
+
+
+def slopes(table):
+    """Each level's own slope of hold current against rail between its windows (siemens), NaN where the
+    windows give no falling line."""
+    moved = table["rail"] - table["rail_early"]
+    fall = table["hold"] - table["hold_early"]
+    own = np.full(len(moved), np.nan)
+    line = (np.abs(moved) >= STILL_V) & (fall * moved < 0)
+    own[line] = fall[line] / moved[line]
+    return own
+
+
+def at_rest(table):
+    return (np.abs(table["rail"] - table["rail_early"]) < STILL_V) & (np.abs(table["hold"]) < REST_A)
+
+
+def refuse(table):
+    """Fails on a level that cannot be carried to its settled rail on its own windows.
+
+    The limiter's current changes a decade in about 37 mV near its knee, so it is not held to a share.
+    """
+    power = table["time"]
+    blocks, blocks_early = table["blocks"], table["blocks_early"]
+    for index in range(len(power)):
+        moved = abs(blocks[index] - blocks_early[index])
+        if moved > BLOCKS_MOVE * min(abs(blocks[index]), abs(blocks_early[index])):
+            raise WaveformError(f"the blocks' current at {power[index]:g} dBm moves from "
+                                f"{1e6 * blocks_early[index]:.3g} to {1e6 * blocks[index]:.3g} uA between its windows")
+
+    own = slopes(table)
+    moving = ~at_rest(table)
+    if not np.any(moving):
+        return own
+    below = (power < REFERENCE_BELOW_DBM) & ~np.isnan(own)
+    if not np.any(below):
+        raise WaveformError(f"no level below {REFERENCE_BELOW_DBM:g} dBm has a slope of its own to compare with")
+    reference = float(np.median(own[below]))
+    for index in np.flatnonzero(moving):
+        if np.isnan(own[index]):
+            raise WaveformError(f"the rail at {power[index]:g} dBm gives no falling line of its own between its windows")
+        # A current into the hold capacitor must move the rail its own way.
+        charge = table["hold_early"][index] + table["hold"][index]
+        if charge * (table["rail"][index] - table["rail_early"][index]) <= 0:
+            raise WaveformError(f"the rail at {power[index]:g} dBm moves against the current into the hold capacitor")
+        ratio = own[index] / reference
+        if not SLOPE_SPAN[0] <= ratio <= SLOPE_SPAN[1]:
+            raise WaveformError(f"the slope at {power[index]:g} dBm is {1e6 * own[index]:.4g} uS, "
+                                f"{ratio:.3g} times the {1e6 * reference:.4g} uS of the levels below "
+                                f"{REFERENCE_BELOW_DBM:g} dBm")
+    return own
+
+
+def carry(table):
+    """Each level's settled rail on its own line, and how far past the late window that lies in steps between
+    the windows. A level at rest is taken as it is."""
+    power = table["time"]
+    own = refuse(table)
+    rest = at_rest(table)
+    rail = table["rail"]
+    moved = rail - table["rail_early"]
+    settled = np.where(rest, rail, rail - table["hold"] / np.where(rest, 1.0, own))
+    far = np.abs(settled - rail) > REACH_V
+    if np.any(far):
+        raise WaveformError(f"the rail at {power[np.argmax(far)]:g} dBm is still far from settling")
+    reach = np.where(rest, 0.0, (settled - rail) / np.where(rest, 1.0, moved))
+    return settled, np.clip(reach, -REACH_STEPS, REACH_STEPS)
 
 
 def steps(table):
     """Each level carried to its settled rail: pin power in dBm, both efficiencies and the rail's currents."""
     power = table["time"]
-    rail, reach = settle(power, table["rail_early"], table["rail"], table["hold_early"], table["hold"], REACH_V)
+    rail, reach = carry(table)
     settled = {name: extrapolate(table[f"{name}_early"], table[name], reach) for name in ("pin", "blocks", "limiter")}
     # The load is a resistor, and once settled the rectifier feeds exactly the rail's three loads.
     settled["load"] = table["load"] * rail / table["rail"]

@@ -110,3 +110,132 @@ def test_a_carry_of_60_mv_is_taken_and_one_of_150_mv_fails():
     assert steps(unsettled(0.06))["rail_v"] == pytest.approx(np.linspace(0.5, 1.25, 5))
     with pytest.raises(WaveformError, match="far from settling"):
         steps(unsettled(0.15))
+
+
+# REFUSED LEVELS
+
+POWERS = np.array([-20.0, -18.0, -16.0, -15.0, -13.0, -12.0, -11.0])
+
+
+def climbing(slope_s=-1e-4, carry_v=0.01):
+    """Levels at POWERS, each carry_v short of its settled rail, on a line of the given slope."""
+    levels = table([40, 55, 70, 75, 65, 50, 35])
+    levels["time"] = POWERS.copy()
+    levels["rail"] = levels["rail"] - carry_v
+    levels["rail_early"] = levels["rail"] - carry_v
+    levels["hold"] = np.full(7, -slope_s * carry_v)
+    levels["hold_early"] = np.full(7, -2 * slope_s * carry_v)
+    return levels
+
+
+def test_levels_on_the_reference_slope_are_carried():
+    assert steps(climbing())["rail_v"] == pytest.approx(np.linspace(0.5, 1.25, 7))
+
+
+def test_a_level_whose_current_rises_is_refused():
+    # sens borrows the others' slope for such a level; pce refuses it
+    levels = climbing()
+    levels["hold_early"][5], levels["hold"][5] = levels["hold"][5], levels["hold_early"][5]
+    with pytest.raises(WaveformError, match="-12 dBm gives no falling line"):
+        steps(levels)
+
+
+def test_a_rail_that_falls_while_the_current_grows_is_refused():
+    # the slope alone is -159 uS, 1.59 times the reference, and the line would put the rail above both windows
+    levels = climbing()
+    levels["rail_early"][4] = levels["rail"][4] + 0.0063
+    levels["hold_early"][4], levels["hold"][4] = 1e-6, 2e-6
+    with pytest.raises(WaveformError, match="-13 dBm moves against the current"):
+        steps(levels)
+
+
+def test_a_rail_that_rises_while_current_leaves_the_hold_capacitor_is_refused():
+    levels = climbing()
+    levels["hold_early"][4], levels["hold"][4] = -1e-6, -2e-6
+    with pytest.raises(WaveformError, match="-13 dBm moves against the current"):
+        steps(levels)
+
+
+def test_a_rail_that_falls_with_current_of_its_own_sign_settles_below():
+    levels = climbing()
+    levels["rail_early"][4] = levels["rail"][4] + 0.01
+    levels["hold_early"][4], levels["hold"][4] = -2e-6, -1e-6
+    assert steps(levels)["rail_v"][4] == pytest.approx(levels["rail"][4] - 0.01)
+
+
+def test_a_rail_that_falls_while_current_flows_in_is_refused():
+    levels = climbing()
+    levels["rail_early"][4] = levels["rail"][4] + 0.0063
+    with pytest.raises(WaveformError, match="-13 dBm gives no falling line"):
+        steps(levels)
+
+
+@pytest.mark.parametrize("factor, refused", [(0.4, True), (0.6, False), (1.8, False), (2.5, True), (6.17, True)])
+def test_a_slope_far_from_the_reference_is_refused(factor, refused):
+    levels = climbing()
+    levels["hold"][6] *= factor
+    levels["hold_early"][6] = levels["hold"][6] + factor * 1e-4 * 0.01
+    if refused:
+        with pytest.raises(WaveformError, match=f"-11 dBm is .* {factor:.3g} times"):
+            steps(levels)
+    else:
+        # on its own slope the level still settles where its own line reaches zero current
+        assert steps(levels)["rail_v"][6] == pytest.approx(1.25)
+
+
+def test_the_reference_comes_from_the_levels_below_minus_14_dbm():
+    # the three upper levels are steep alike, so only the lower levels make them stand out
+    levels = climbing()
+    for index in (4, 5, 6):
+        levels["hold"][index] *= 3
+        levels["hold_early"][index] *= 3
+    with pytest.raises(WaveformError, match="-13 dBm is .* 3 times"):
+        steps(levels)
+
+
+@pytest.mark.parametrize("early_ua, late_ua", [(1.09, 4.01), (4.01, 1.09), (1.0, 1.105), (1.105, 1.0)])
+def test_a_step_in_the_blocks_current_is_refused_either_way(early_ua, late_ua):
+    levels = climbing()
+    levels["blocks_early"][4], levels["blocks"][4] = 1e-6 * early_ua, 1e-6 * late_ua
+    with pytest.raises(WaveformError, match="blocks' current at -13 dBm"):
+        steps(levels)
+
+
+@pytest.mark.parametrize("early_ua, late_ua, carried_ua", [(1.0, 1.095, 1.19), (1.095, 1.0, 0.905)])
+def test_the_blocks_current_may_move_by_less_than_ten_percent_either_way(early_ua, late_ua, carried_ua):
+    levels = climbing()
+    levels["blocks_early"][4], levels["blocks"][4] = 1e-6 * early_ua, 1e-6 * late_ua
+    assert steps(levels)["blocks_ua"][4] == pytest.approx(carried_ua)
+
+
+def test_the_limiter_current_may_move_by_a_decade():
+    levels = climbing()
+    levels["limiter_early"][5], levels["limiter"][5] = 2e-6, 20e-6
+    # carried one step on, as every other quantity
+    assert steps(levels)["limiter_ua"][5] == pytest.approx(38.0)
+
+
+def test_a_level_at_rest_is_taken_as_it_is():
+    levels = climbing()
+    levels["rail_early"][5] = levels["rail"][5] - 0.2e-3
+    levels["hold_early"][5], levels["hold"][5] = 30e-9, 10e-9
+    rail = steps(levels)["rail_v"]
+    assert rail[5] == pytest.approx(levels["rail"][5])
+    assert rail[4] == pytest.approx(1.0)
+
+
+def test_a_still_rail_with_current_into_the_hold_capacitor_is_not_at_rest():
+    levels = climbing()
+    levels["rail_early"][5] = levels["rail"][5] - 0.2e-3
+    levels["hold_early"][5], levels["hold"][5] = 0.5e-6, 0.4e-6
+    with pytest.raises(WaveformError, match="-12 dBm gives no falling line"):
+        steps(levels)
+
+
+def test_no_reference_below_minus_14_dbm_fails():
+    levels = climbing()
+    for index in range(4):
+        levels["rail_early"][index] = levels["rail"][index]
+        levels["hold_early"][index] = levels["hold"][index] = 0.0
+    with pytest.raises(WaveformError, match="no level below -14 dBm"):
+        steps(levels)
