@@ -23,10 +23,10 @@ Trim logic
 
 trim_sar runs in Icarus in two benches of our own and goes through the kit's stock OpenROAD flow (`make logic`, `make flow`, and the logic and flow benches in signoff/heron_wake.toml).
 
-- **Testbench.** bench/trim_sar_tb.sv wraps trim_sar in a behavioural divider and comparator. The rising threshold moves 1% a code from its value at code 8, and pgood follows the forced rail's comparison with it 7.3 us after trim or the rail moves. A reference search gives the expected trial codes, and trim, hold, code and done are checked at every falling clock edge through reset, release, the search and its end. The cases give each of the 16 codes as the answer with its threshold 0.5 mV below 0.95 V, each code 0.5 mV above it, a second start during a search and after done, start held high throughout, a rail that reaches 0.95 V 18 or 50 clocks after start (the second misses the first decision, and the search ends on 0111 instead of 1010), and rst_n dropped in the middle of a search. The RTL passes all 6315 checks.
+- **Testbench.** bench/trim_sar_tb.sv wraps trim_sar in a behavioural divider and comparator. The rising threshold moves 1% a code from its value at code 8, and pgood follows the forced rail's comparison with it 7.3 us after trim or the rail moves. A reference search gives the expected trial codes, and trim, hold, code and done are checked at every falling clock edge through reset, release, the search and its end. The cases give each of the 16 codes as the answer with its threshold 0.5 mV below 0.95 V, each code 0.5 mV above it, a second start during a search and after done, start held high throughout, a rail that reaches 0.95 V 18 or 50 clocks after start (the second misses the first decision, and the search ends on 0111 instead of 1010), and rst_n dropped in the middle of a search. The RTL passes all 6315 checks (logic bench, `signoff sim` on 69dbd32).
 - **Slips the testbench catches.** Copies of the RTL with one slip each, outside the project, failed 4291 checks with the keep condition inverted, 383 with 31 settling clocks, 38 with done raised at the last decision and 222 with a finished search that went back to idle on start. A copy that took the first synchroniser flop in place of the second passed, since the comparator is steady for many clocks before every decision.
-- **Reset lost at power-up in Icarus.** A flop behind `negedge rst_n` sees no edge when rst_n is low from the first moment, so in Icarus it stays x after rst_n rises, although the reset was held. The reset test (bench/trim_sar_reset.sv) therefore runs two instances. In one, rst_n is low from its declaration and the clock never moves, so every flop stays x for the whole run and only the gating of the outputs by rst_n keeps them known. In the other, rst_n leaves x for 0 at 1 ns, as the pin does once its pull-down takes hold, and rises at 20 us with the clock still stopped; start and above then move, and the clock starts at 40 us. Every output bit that is x or z counts, sampled every 50 ns. The RTL gives no unknown bit in 4000 samples. Copies without the gating of hold, trim or code gave 2000, 8000 and 8000 unknown bits, and copies that left trial or state out of the reset gave 6400 and 1640. The test stops with an error if its flops do not start unknown.
-- **Flow.** flow/config.mk takes trim_sar through ORFS on ihp-sg13g2 with CORNERS = slow fast (1.08 V at 125 C, 1.32 V at -40 C), a hold margin of 0.1 ns, a 100 um core in a 140 um die, clock-tree clusters of 8 and fill cells without decaps. flow/trim_sar.sdc sets the tester's 1 MHz clock, inputs launched on its falling edge, 200 ns for the outputs, a false path from above, which enters through the two-flop synchroniser, and derates of 5% early and late on cells and nets. The final report gives the setup slack alone, so a last step of the flow writes the worst setup and hold slack over both corners into a report of its own. FLOW_RESULT The flow's own `make lvs` fails as installed and is not run.
+- **Reset lost at power-up in Icarus.** A flop behind `negedge rst_n` sees no edge when rst_n is low from the first moment, so in Icarus it stays x after rst_n rises, although the reset was held. The reset test (bench/trim_sar_reset.sv) therefore runs two instances. In one, rst_n is low from its declaration and the clock never moves, so every flop stays x for the whole run and only the gating of the outputs by rst_n keeps them known. In the other, rst_n leaves x for 0 at 1 ns, as the pin does once its pull-down takes hold, and rises at 20 us with the clock still stopped; start and above then move, and the clock starts at 40 us. Every output bit that is x or z counts, sampled every 50 ns. The RTL gives no unknown bit in 4000 samples (same run). Copies without the gating of hold, trim or code gave 2000, 8000 and 8000 unknown bits, and copies that left trial or state out of the reset gave 6400 and 1640. The test stops with an error if its flops do not start unknown.
+- **Flow.** flow/config.mk takes trim_sar through ORFS on ihp-sg13g2 with CORNERS = slow fast (1.08 V at 125 C, 1.32 V at -40 C), a hold margin of 0.1 ns, a 100 um core in a 140 um die, clock-tree clusters of 8 and fill cells without decaps. flow/trim_sar.sdc sets the tester's 1 MHz clock, inputs launched on its falling edge, 200 ns for the outputs, a false path from above, which enters through the two-flop synchroniser, and derates of 5% early and late on cells and nets. The final report gives the setup slack alone, so a last step of the flow writes the worst setup and hold slack over both corners into a report of its own. In the flow bench (`signoff sim signoff/heron_wake.toml flow` on 69dbd32, 70 s wall), the 96 cells of the synthesised netlist (1,700 um2) were routed with no violation left after the detailed router's last iteration, and the worst slack over both corners was 199.08 ns for setup and 0.116 ns for hold. The flow's own `make lvs` fails as installed and is not run.
 
 Rectifier and limiter
 ---------------------
@@ -59,7 +59,7 @@ Rectifier and limiter
 Repaired limiter, not in the design
 -----------------------------------
 
-The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the runs over 20 dies at two temperatures draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench's settled run of 10 us its rail was still rising at the end (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v printed as failed. The cell's 20 nA take 10 to 30 us to reach the static trip, so the settled run now lasts 40 us. It ends at 1.268, 1.251 and 1.233 V, moving at most 0.05 mV/us (clamp on the schematic, one run at each corner), and the clamp row is met. The cold start ends at 1.203, 1.171 and 1.200 V, still below the static clamp, which clamp_cold_settle holds to 1.20 V.
+The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): of the runs over 20 dies at two temperatures, 10 draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench's settled run of 10 us its rail was still rising at the end (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v printed as failed. The cell's 20 nA take 10 to 30 us to reach the static trip, so the settled run now lasts 40 us. It ends at 1.268, 1.251 and 1.233 V, moving at most 0.05 mV/us (clamp on the schematic, one run at each corner), and the clamp row is met. The cold start ends at 1.203, 1.171 and 1.200 V, still below the static clamp, which clamp_cold_settle holds to 1.20 V.
 
 A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
 
@@ -111,9 +111,9 @@ Demodulator
 - **Slow at ss_cold.** On the bias's 26 nA at ss_cold, env fell too slowly (34 mV of margin) and the comparator took 204 ns. The env sink was doubled, the diodes shrunk and the tail raised to 100 nA.
 - **Lean spread over corners.** A lean built into the replica levels spread from -1 to 23 mV over corners. The lean is now in the comparator's input pair (2:1 widths), 15 to 28 mV.
 - **Slicing level drifted onto off under a long carrier.** thr was the capacitive mean of the peak store and the off replica, held at DC only by a picoampere anchor to off. A long carrier let the anchor pull thr down to off while pk stayed on, and when the carrier stopped pk's fall dragged thr below off through the mean capacitor. In the demod_stop bench at tt, started from that state (thr at 0.120 V, pk at 0.490 V), data fell 423 ns after the stop, came back high 38 us later and stayed high to the end of the run. A 2 ms run from the same state, with the carrier stopping after 1 us, held data high from 23 us to 408 us, with thr down to 90 mV below off. thr is now the store of a half-scale doubler of its own (2.1 fF from each pin into 4.7 fF), held at DC by its diodes against a 6 nA sink, so its level under carrier does not depend on how long the carrier lasts. The peak store's capacitors, the anchor and the replica were removed.
-- **Data high with no carrier under mismatch.** With thr anchored to off, only the comparator's lean kept data low at idle. In demod_idle at tt over 20 samples, thr less env ran from -29.6 to 13.8 mV (sigma 10.4 mV), and one sample held data high. The half-scale detector's clamps and diodes run at about half the envelope's current density on 5 um channels, so thr idles on a floor above env: 78.5, 55.7 and 106.0 mV at tt, ss_cold and ff_hot (demod_idle on the schematic, one run at each corner), and over 20 samples at tt 68.9 to 84.5 mV at 25 C (sigma 4.0 mV), 48.5 to 63.3 mV at -40 C (sigma 4.2 mV) and 90.7 to 106.8 mV at 85 C (sigma 4.4 mV), all with data low (demod_idle on the schematic, 20 dies at each temperature). After a carrier, thr decays only onto this floor. In demod_stop, started with thr at 0.32 V, data fell 89.4, 164.4 and 43.7 ns after the carrier stopped and stayed low for the 60 us that thr took to reach its floor of 161, 167 and 209 mV (demod_stop on the schematic, tt, ss_cold and ff_hot, every time step written). The floor is smallest cold, so demod_idle_mismatch draws its samples at -40 and 85 C.
+- **Data high with no carrier under mismatch.** With thr anchored to off, only the comparator's lean kept data low at idle. In demod_idle at tt over 20 samples, thr less env ran from -29.6 to 13.8 mV (sigma 10.4 mV), and one sample held data high. The half-scale detector's clamps and diodes run at about half the envelope's current density on 5 um channels, so thr idles on a floor above env: 78.5, 55.7 and 106.0 mV at tt, ss_cold and ff_hot (demod_idle on the schematic, one `signoff sim` run at each corner on 69dbd32). Over 20 dies at tt it lies at 68.9 to 84.5 mV at 25 C (sigma 4.0 mV), 48.5 to 63.3 mV at -40 C (sigma 4.2 mV) and 90.7 to 106.8 mV at 85 C (sigma 4.4 mV), all with data low (demod_idle on the schematic, `signoff sim` with 20 samples on 69dbd32, the row's own draw at -40 and 85 C and the same draw at 25 C). After a carrier, thr decays only onto this floor. In demod_stop, started with thr at 0.32 V, data fell 89.4, 164.4 and 43.7 ns after the carrier stopped and stayed low for the 60 us that thr took to reach its floor of 161, 167 and 209 mV (demod_stop on the schematic, tt, ss_cold and ff_hot, one `signoff sim` run at each corner on 69dbd32, every time step written). The CI run of 4a042e6, which still wrote a 10 ns grid, read 164.7 ns at ss_cold. The floor is smallest cold, so demod_idle_mismatch draws its samples at -40 and 85 C.
 - **Fall too slow for the chip hold window.** Data must hold each chip's level from 0.3 of the chip on. At ss_cold, env of the first cut took 0.43 us to pull data low after the carrier stopped. The env sink is doubled to 88 nA and the input pair shortened to L = 1 um, which took the fall after a carrier stop to 0.20 us at ss_cold.
-- **Operating point lost in demod_idle at ss_cold.** gmin and source stepping failed and ngspice started the run from its transient fallback, so thr still rose from 102.2 mV at 5 us to 110.4 mV at 40 us, and idle_gap, read from 10 us, gave 49.5 mV (demod_idle on the schematic, ss_cold). The deck now sets rshunt to 1 TOhm, as the RF decks do, dynamic gmin stepping converges, and thr stays at 111.2 mV for the whole run with a gap of 55.7 mV. demod_idle gives no figure when thr's mean moves by more than 1 mV between the run's last two 5 us windows.
+- **Operating point lost in demod_idle at ss_cold.** gmin and source stepping failed and ngspice started the run from its transient fallback, so thr still rose from 102.2 mV at 5 us to 110.4 mV at 40 us, and idle_gap, read from 10 us, gave 49.5 mV (demod_idle on the schematic, ss_cold). The deck now sets rshunt to 1 TOhm, as the RF decks do. Dynamic gmin stepping then converges, and thr stays at 111.2 mV for the whole run with a gap of 55.7 mV (demod_idle on the schematic, ss_cold, `signoff sim` on 69dbd32). demod_idle gives no figure when thr's mean moves by more than 1 mV between the run's last two 5 us windows.
 - **Short glitches lost in the demodulator benches.** demod_idle and demod_stop wrote their waveforms on 20 and 10 ns grids, which loses a glitch between two grid points, as the wake deck once did (Short pgood drops lost, under Whole circuit). Both now write every time step. The decoder never read 0.95 to 1.3 of a chip either, so a 350 ns glitch across the boundary of two equal chips, where no carrier edge moves data, decoded clean. Each run of equal chips is now read as one window, at every time step from 0.3 chip after the carrier edge that starts it to the edge that ends it, and a glitch anywhere in the window voids every chip of the run. Such a glitch is a test case (two bit errors). The demod bench of the review checks still writes a 10 ns grid.
 - **Comparator slow at ss_cold.** With env and thr driven directly, the 100 nA tail took 220 ns at 20 mV of overdrive at ss_cold (225 ns with the first cut's 3 um pair). A 150 nA tail takes 175 ns, and the demodulator now draws 0.323 uA in the iq bench at tt (0.264 uA before, 0.35 uA in the plan). The lean is 19.4, 15.3 and 23.5 mV at tt, ss_cold and ff_hot.
 - **Comparator offset over budget (not fixed).** The same direct drive over 20 mismatch samples at tt put the lean between 13.3 and 27.3 mV, 11.0 mV at 3 sigma against the plan's 10 mV, with at most 144 ns of delay at 20 mV of overdrive. The 1 um input pair explains only about 1.9 mV of the 3.66 mV sigma, and the rest comes mostly from the 2u/4u load mirror, whose area would have to grow about four times. It stands in the pending list.

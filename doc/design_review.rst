@@ -116,7 +116,7 @@ A second review read the first cut's netlists, benches, logs and measurement cod
      - The trim bench fed the logic an ideal sine clock and pins past the macro's pull-downs, no test held the deck's temperatures or fuse order, and ib_demod drove a diode.
      - the trim rows rest on ideal drive
      - clk, rst_n and start come through 1 kOhm with 10 ns edges, pytest checks the deck writer's temperatures and fuse order, and the demodulator loads ib_demod in trim and start.
-     - trim at every corner and over 40 samples; tests/test_trim.py
+     - trim at every corner and over 20 dies at two temperatures; tests/test_trim.py
    * - R-9
      - pce read the levels near its upper crossing 0.5 us after each step, while the limiter took tens of microseconds to settle.
      - pce_range read on a moving limiter

@@ -42,7 +42,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | pce_range_stretch | at least 8 dB | 7.62 | 6.69 | no figure | missed (stretch) |
 | clamp | at most 1.32 V | 1.268 | 1.251 | 1.233 | met on the schematic: the settled rail after 40 us, moving at most 0.045 mV/us; the cold start peaks at 1.207, 1.174 and 1.203 V |
 | pg_threshold | 0.9215 to 0.9785 V | 0.9453 | 0.9449 | 0.9463 | met |
-| pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9426 to 0.9527 (tt, 20 samples each at -40 and 85 C) | | | met |
+| pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9426 to 0.9527 (tt, 20 dies at -40 and 85 C) | | | met |
 | pg_untrimmed | reported | 0.9551 | 0.9547 | 0.9562 | reported (stretch) |
 | pg_untrimmed_sigma | reported | 3.29 mV (tt, 20 samples) | | | reported (stretch) |
 | wake_tt | 0 bit errors | 0 | | | met |
@@ -54,21 +54,21 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | startup | at most 20 us | 1.17 | 1.71 | 0.54 | met |
 | startup_bias | at least 10 nA | 45.1 | 23.4 | 95.4 | met |
 | model_agreement | within 0.75 dB | | | | open, no model yet |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | open, no bench yet |
-| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | | | | open, no flow yet |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 6315 checks failed, 0 unknown bits in 4000 samples | | | met (Icarus, `signoff sim` on 69dbd32) |
+| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | 0 violations, 199.08 ns setup and 0.116 ns hold slack (worst of the slow and fast corners, 5% derate) | | | met (`signoff sim` on 69dbd32) |
 | pg_hysteresis (our own) | at least 60 mV | 75.1 | 77.1 | 72.6 | met |
 | wake_pg_rail (our own) | at least 0.9215 V | 1.108 | 1.192 | 1.054 | met |
 | wake_data_off (our own) | 0 us | 0 | 0 | 0 | met |
 | clamp_cold_settle (our own) | at least 1.20 V | 1.203 | 1.171 | 1.19971 | open: missed at ss_cold and ff_hot |
 | lv_stress (our own) | at most 1.65 V | 2.755 | 2.783 | 2.618 | open, three attempts recorded |
-| limiter_idle_mismatch (our own) | at most 3 uA | 0.024 to 1928 (tt, 20 samples each at -40 and 85 C) | | | open: 10 of 40 samples over |
-| limiter_clamp_mismatch (our own) | at least 1.5 mA | 0.029 to 2385 uA (tt, 20 samples each at -40 and 85 C) | | | open: 15 of 40 samples under |
+| limiter_idle_mismatch (our own) | at most 3 uA | 0.024 to 1928 (tt, 20 dies at -40 and 85 C) | | | open: over in 10 runs of 20 dies at two temperatures |
+| limiter_clamp_mismatch (our own) | at least 1.5 mA | 0.029 to 2385 uA (tt, 20 dies at -40 and 85 C) | | | open: under in 15 runs of 20 dies at two temperatures |
 | demod_stop, demod_stop_carrier (our own) | 0 us | 0 | 0 | 0 | met |
 | demod_idle (our own) | 0 us | 0 | 0 | 0 | met |
-| demod_idle_mismatch (our own) | 0 us | 0 in all 20 samples (tt) | | | met |
+| demod_idle_mismatch (our own) | 0 us | 0 for 20 dies at -40 and 85 C (tt, `signoff sim` on 69dbd32) | | | met |
 | core_rail (rectifier_core, our own) | at least 1.0 V | 1.198 | 1.211 | 1.177 | met on the extracted core |
 
-iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
+iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
 
 The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
 
@@ -118,5 +118,5 @@ The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,134 s for heron_wake's benches
 
 - The limiter senses the rail with an HBT bandgap cell (npn13G2 with rppd and rhigh) in place of the MOS diode stack that the specification describes. A plain two-diode stack driving the same gain stage and shunt, run once in DC outside CI, put its 10 uA knee at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot: a spread of 0.64 V, six times the 1.20 to 1.30 V window, which a gain stage does not remove. The first cut's bandgap cell draws at most 0.68 uA at 1.20 V and at least 1.86 mA at 1.30 V at tt, ss_cold and ff_hot (limdc, without mismatch).
 - The limiter's trip point rises by about 30 mV on a slow rail ramp of 1 mV/us, because its 20 nA cell takes some 30 us to follow. No row sees it, and it stands in signoff/pending.
-- Every row of heron_wake is judged on the schematic. The core is drawn, but its extraction is not yet in heron_wake's benches, and the model, trim_sar's own bench and flow and the datasheet are not built yet. Each stands in signoff/pending with its reason.
+- Every row of heron_wake is judged on the schematic. The core is drawn, but its extraction is not yet in heron_wake's benches, and the model and the datasheet are not built yet. Each stands in signoff/pending with its reason.
 - The layout departs from the plan's floorplan in two points. Each pin's Metal5 plane carries its own coupling capacitor and the other half's gate capacitors, so the switches sit beside the gate capacitors that drive them, and only the switch nodes cross the axis. The shunt sits beside the gain stage, and its drain reaches the rectifier's vrail track on Metal4, not a vrail edge. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
