@@ -16,9 +16,6 @@ REACH_V = 0.1
 REFERENCE_BELOW_DBM = -14.0
 SLOPE_SPAN = (0.5, 2.0)         # a level's own slope against the reference
 BLOCKS_MOVE = 0.10              # largest change of the blocks' current between the windows
-# A level whose rail moved less than STILL_V, with less current into the hold capacitor than moves the
-# deck's 10 pF by STILL_V within one 0.2 us window, is taken as it is.
-REST_A = 10e-12 * STILL_V / 0.2e-6
 
 
 def slopes(table):
@@ -32,14 +29,12 @@ def slopes(table):
     return own
 
 
-def at_rest(table):
-    return (np.abs(table["rail"] - table["rail_early"]) < STILL_V) & (np.abs(table["hold"]) < REST_A)
-
-
 def refuse(table):
-    """Fails on a level that cannot be carried to its settled rail on its own windows.
+    """Each level's own slope, failing on a level that cannot be carried to its settled rail on its own windows.
 
-    The limiter's current changes a decade in about 37 mV near its knee, so it is not held to a share.
+    A level whose rail hardly moved is refused too, since the rail can sit still for a window while the
+    limiter's slow cell is still unwinding. The limiter's current changes a decade in about 37 mV near its
+    knee, so it is not held to a share.
     """
     power = table["time"]
     blocks, blocks_early = table["blocks"], table["blocks_early"]
@@ -50,14 +45,11 @@ def refuse(table):
                                 f"{1e6 * blocks_early[index]:.3g} to {1e6 * blocks[index]:.3g} uA between its windows")
 
     own = slopes(table)
-    moving = ~at_rest(table)
-    if not np.any(moving):
-        return own
     below = (power < REFERENCE_BELOW_DBM) & ~np.isnan(own)
     if not np.any(below):
         raise WaveformError(f"no level below {REFERENCE_BELOW_DBM:g} dBm has a slope of its own to compare with")
     reference = float(np.median(own[below]))
-    for index in np.flatnonzero(moving):
+    for index in range(len(power)):
         if np.isnan(own[index]):
             raise WaveformError(f"the rail at {power[index]:g} dBm gives no falling line of its own between its windows")
         # A current into the hold capacitor must move the rail its own way.
@@ -74,17 +66,15 @@ def refuse(table):
 
 def carry(table):
     """Each level's settled rail on its own line, and how far past the late window that lies in steps between
-    the windows. A level at rest is taken as it is."""
+    the windows."""
     power = table["time"]
     own = refuse(table)
-    rest = at_rest(table)
     rail = table["rail"]
-    moved = rail - table["rail_early"]
-    settled = np.where(rest, rail, rail - table["hold"] / np.where(rest, 1.0, own))
+    settled = rail - table["hold"] / own
     far = np.abs(settled - rail) > REACH_V
     if np.any(far):
         raise WaveformError(f"the rail at {power[np.argmax(far)]:g} dBm is still far from settling")
-    reach = np.where(rest, 0.0, (settled - rail) / np.where(rest, 1.0, moved))
+    reach = (settled - rail) / (rail - table["rail_early"])
     return settled, np.clip(reach, -REACH_STEPS, REACH_STEPS)
 
 

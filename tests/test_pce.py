@@ -9,8 +9,22 @@ from heron_wake.waveform import WaveformError, read_columns
 CASES = Path(__file__).parent / "cases" / "pce"
 
 
-def table(pce_pct, pin_dbm=None, rail=None):
-    """Settled levels with the given efficiencies, 1 dB apart in pin power."""
+def approach(levels, carry_v=0.01, slope_s=-1e-4):
+    """Settled levels turned into windows that climb onto them: the late window carry_v short of the settled
+    rail and the early one twice that, on a line of the given slope. The load is a resistor."""
+    found = {name: values.copy() for name, values in levels.items()}
+    rail = levels["rail"]
+    for name, short in (("rail_early", 2 * carry_v), ("rail", carry_v)):
+        found[name] = rail - short
+        load = name.replace("rail", "load")
+        found[load] = levels[load] * found[name] / rail
+    found["hold"] = np.full(len(rail), -slope_s * carry_v)
+    found["hold_early"] = np.full(len(rail), -2 * slope_s * carry_v)
+    return found
+
+
+def table(pce_pct, pin_dbm=None, rail=None, carry_v=0.01, slope_s=-1e-4):
+    """Levels with the given settled efficiencies, 1 dB apart in pin power, seen in windows short of them."""
     pce = np.asarray(pce_pct, float) / 100
     size = len(pce)
     pin_dbm = np.arange(-20.0, -20.0 + size) if pin_dbm is None else np.asarray(pin_dbm, float)
@@ -24,13 +38,13 @@ def table(pce_pct, pin_dbm=None, rail=None):
                          "load": load, "blocks": blocks, "limiter": limiter}.items():
         found[f"{name}_early"] = values.copy()
         found[name] = values.copy()
-    return found
+    return approach(found, carry_v, slope_s)
 
 
 # KNOWN ANSWERS
 
 def test_levels_file_gives_peak_range_and_crossing_rails():
-    found = figures(read_columns(CASES / "levels.txt", COLUMNS))
+    found = figures(approach(read_columns(CASES / "levels.txt", COLUMNS)))
     assert found["peak_pct"] == pytest.approx(75.0)
     assert found["low_pin_dbm"] == pytest.approx(-18 - 2 / 3)
     assert found["high_pin_dbm"] == pytest.approx(-15.5)
@@ -42,7 +56,7 @@ def test_levels_file_gives_peak_range_and_crossing_rails():
 
 
 def test_rectifier_efficiency_counts_blocks_and_limiter_but_pce_does_not():
-    step = steps(read_columns(CASES / "levels.txt", COLUMNS))
+    step = steps(approach(read_columns(CASES / "levels.txt", COLUMNS)))
     pin = 1e-3 * 10 ** (step["pin_dbm"] / 10)
     extra = step["rail_v"] * 1e-6 * (step["blocks_ua"] + step["limiter_ua"]) / pin * 100
     assert step["eff_pct"] == pytest.approx(step["pce_pct"] + extra)
@@ -60,12 +74,9 @@ def test_the_higher_of_two_peaks_wins_in_either_order():
 
 
 def test_a_level_short_of_its_rail_is_carried_to_it():
-    levels = table([40, 60, 75, 60, 40])
-    levels["rail_early"] = levels["rail"] - 0.02
-    levels["rail"] = levels["rail"] - 0.01
-    levels["hold_early"] = np.full(5, 2e-6)
-    levels["hold"] = np.full(5, 1e-6)
-    assert steps(levels)["rail_v"] == pytest.approx(np.linspace(0.5, 1.25, 5))
+    step = steps(table([40, 60, 75, 60, 40], carry_v=0.02, slope_s=-2e-4))
+    assert step["rail_v"] == pytest.approx(np.linspace(0.5, 1.25, 5))
+    assert step["pce_pct"] == pytest.approx([40, 60, 75, 60, 40])
 
 
 # BAD INPUT
@@ -98,12 +109,7 @@ def test_main_refuses_a_missing_folder_or_table():
 
 def unsettled(carry_v):
     """Levels whose late window sits carry_v below the settled rail, and twice that in the early one."""
-    levels = table([50, 70, 75, 60, 40])
-    levels["rail"] = levels["rail"] - carry_v
-    levels["rail_early"] = levels["rail_early"] - 2 * carry_v
-    levels["hold"] = np.full(5, carry_v * 1e-4)
-    levels["hold_early"] = np.full(5, 2 * carry_v * 1e-4)
-    return levels
+    return table([50, 70, 75, 60, 40], carry_v=carry_v)
 
 
 def test_a_carry_of_60_mv_is_taken_and_one_of_150_mv_fails():
@@ -117,14 +123,10 @@ def test_a_carry_of_60_mv_is_taken_and_one_of_150_mv_fails():
 POWERS = np.array([-20.0, -18.0, -16.0, -15.0, -13.0, -12.0, -11.0])
 
 
-def climbing(slope_s=-1e-4, carry_v=0.01):
-    """Levels at POWERS, each carry_v short of its settled rail, on a line of the given slope."""
+def climbing():
+    """Levels at POWERS, each 10 mV short of its settled rail, on a line of -100 uS."""
     levels = table([40, 55, 70, 75, 65, 50, 35])
     levels["time"] = POWERS.copy()
-    levels["rail"] = levels["rail"] - carry_v
-    levels["rail_early"] = levels["rail"] - carry_v
-    levels["hold"] = np.full(7, -slope_s * carry_v)
-    levels["hold_early"] = np.full(7, -2 * slope_s * carry_v)
     return levels
 
 
@@ -215,16 +217,16 @@ def test_the_limiter_current_may_move_by_a_decade():
     assert steps(levels)["limiter_ua"][5] == pytest.approx(38.0)
 
 
-def test_a_level_at_rest_is_taken_as_it_is():
+def test_a_level_at_rest_is_refused():
+    # the rail can sit still while the limiter's slow cell unwinds (tt, -12.25 dBm: 4.1 uA against 0.035 uA in DC)
     levels = climbing()
-    levels["rail_early"][5] = levels["rail"][5] - 0.2e-3
-    levels["hold_early"][5], levels["hold"][5] = 30e-9, 10e-9
-    rail = steps(levels)["rail_v"]
-    assert rail[5] == pytest.approx(levels["rail"][5])
-    assert rail[4] == pytest.approx(1.0)
+    levels["rail_early"][5] = levels["rail"][5] + 0.25e-3
+    levels["hold_early"][5], levels["hold"][5] = -40e-9, 6e-9
+    with pytest.raises(WaveformError, match="-12 dBm gives no falling line"):
+        steps(levels)
 
 
-def test_a_still_rail_with_current_into_the_hold_capacitor_is_not_at_rest():
+def test_a_still_rail_with_current_into_the_hold_capacitor_is_refused():
     levels = climbing()
     levels["rail_early"][5] = levels["rail"][5] - 0.2e-3
     levels["hold_early"][5], levels["hold"][5] = 0.5e-6, 0.4e-6
