@@ -4,9 +4,8 @@
 
 * READER
 * 1 dB steps from -22 dBm to -14 dBm held 0.7 us, then 0.25 dB steps from -12.25 dBm to ptop held 2.5 us,
-* where the limiter sets the upper end of the range. The upper 80% crossing lay between -12.0 and -11.25 dBm
-* at tt, ss_cold and ff_hot, and the upper steps keep one level of margin on each side, since each held level
-* costs about 3 CPU-minutes. Amplitudes are relative to ptop.
+* where the limiter sets the upper end of the range. Each held level costs about 2.5 CPU-minutes at tt.
+* Amplitudes are relative to ptop.
 venv env 0 pwl(0 0.28184 1.00u 0.28184 1.02u 0.31623 1.70u 0.31623
 + 1.72u 0.35481 2.40u 0.35481 2.42u 0.39811 3.10u 0.39811
 + 3.12u 0.44668 3.80u 0.44668 3.82u 0.50119 4.50u 0.50119

@@ -94,6 +94,9 @@ A lock that holds the shunt off during a slow rise has to let go within a few hu
 - **sens unread at tt with the present demodulator.** In the `.ci/run` of 552d060, sens at tt stepped down from -13.2 dBm with the rail preset near 1.17 V. At -13.2 dBm the rail read 1.1852 and 1.1819 V in the level's two windows with 0.18 and 0.17 uA leaving the hold capacitor, so the level's own line put its settled rail 69 mV lower, past the 40 mV that sens trusts, and the bench gave no figure. The first cut's limiter is still moving at that rail. The levels now run from -13.5 dBm down in 0.5 dB steps with the rail preset at 1.15 V, so the top level sits near 1.15 V, and sens reads -14.378, -14.417 and -14.228 dBm at tt, ss_cold and ff_hot (schematic, one run at each corner).
 - **Held pce levels.** Scratch runs of the pce deck at tt held one level each for 12 us from a 1.2 V rail on 10 pF. At -12.5 dBm the rail was 1.273 V at the end with 0.5 uA in the limiter, still falling by 1.7 mV/us, and at -12.25 dBm 1.277 V, still falling by 8.8 mV/us. At -11.75 dBm the rail reached 1.357 V at 4 us and 1.249 V at 12 us. Small overdrives of the cell settle over tens of microseconds, so the pce levels near the upper crossing were not settled even after 12 us.
 - **Held pce levels on the first cut's limiter.** The pce deck at tt held one level each for 40 us from a 1.2 V rail on 10 pF, at -12.5 to -11.5 dBm available in 0.25 dB steps (scratch decks outside CI, schematic). Every level settled onto a rail of 1.266 to 1.268 V, with the limiter taking the excess, and from -12.25 dBm up the rail moved by less than 0.1 mV over the last 4 us. PCE read 71.72, 66.22, 61.48, 57.24 and 53.42% at -16.50, -16.16, -15.84, -15.53 and -15.23 dBm into the pins, so the upper 80% crossing of the 73.26% peak lies at -15.63 dBm. The stepped run of CI reads it at -15.98 dBm, where the limiter, still lagging the rising rail, took 3 to 4 uA at a 1.215 V rail. The settled range is therefore 7.97 dB against the stepped 7.62 dB. Holding four levels for about 20 us each at every corner would add over 20 CPU-minutes to each pce run, so CI keeps the stepped reading, which is the shorter, and pce_upper_settled stays in the pending list.
+- **pce carried levels on lines their own windows contradict.** pce carried each level to where the line of its hold current across the two windows reached zero, and a level with no line of its own borrowed the median slope of the others. At ss_cold the rail at -12.75 dBm fell 6.3 mV between the windows while the hold capacitor's current grew. At tt the level at -13.25 dBm gave a slope of -617 uS because the blocks' current stepped from 1.09 to 4.01 uA between its windows, and the carried level put a false dip of 61.4% into the curve (pce on the schematic, the former 0.5 us levels). A level is now carried on its own slope only. pce gives no figure when a level's slope is missing, lies outside 0.5 to 2 times the median of the levels below -14 dBm, or disagrees with the sign of the hold current, or when the blocks' current moves by more than 10% between the windows. The limiter's current is not held to a share, since it moves a decade in 37 mV near the knee. The upper levels run from -12.25 to -11 dBm in 0.25 dB steps, each held 2.5 us.
+- **A still rail is no settled level.** A first version took a level whose rail moved less than 0.5 mV, with less than 25 nA into the hold capacitor, as it stood. In pce at tt (`signoff sim` on 69dbd32, schematic, which then refused the level at -12 dBm on its slope) the level at -12.25 dBm passed that test with the rail at 1.1777 V, while the limiter still drew 4.1 uA against 0.035 uA at 1.20 V in limdc and fell by 48 nA between the windows. Such a level is now refused like any other without a slope of its own.
+- **Upper pce levels unsettled at tt (not fixed).** pce at tt gives no figure, since the level at -12.25 dBm has no slope of its own (`signoff sim` on 5689b4b, schematic, 21 minutes, the same table as the run on 69dbd32). The eight 1 dB levels from -22 to -15 dBm have slopes of -17.3 to -23.5 uS, with a median of -21.3 uS, the level at -14 dBm has -24.6 uS, and the blocks' current moves by at most 8.3% between the windows (0.348 to 0.377 uA at -19 dBm). Above them the first cut's limiter draws 4.1 to 8.2 uA, falling within each level as its cell catches up. The rail at -12.25 dBm sits still, -12 dBm rises 2.2 mV with 107 and 98 nA into the hold capacitor (a slope of -4.1 uS, 0.19 times the median), -11.75 dBm rises 1.0 mV while that current grows from 39 to 43 nA, and -11.5 to -11 dBm sit still. Read as they stand, without a carry, the levels give 66.7% at -14 dBm and 55.8 to 46.6% from -12.25 to -11 dBm. pce needs a limiter that settles within the 2.5 us hold, and pce_upper_settled stays in the pending list until one does.
 - **Over the plan's 0.1 uA at 1.00 V.** A DC sweep read 0.123, 0.063 and 0.247 uA at a 1.00 V rail (tt, ss_cold, ff_hot), nearly all of it the cell and its divider, and the same before the mirror change. Meeting 0.1 uA would mean a slower cell. The sens bench carries the limiter, so its figures include this current. limdc now prints the 1.00 V point.
 - **Trip point spread by mismatch.** The first cut had never been run under mismatch. The limdc bench with 20 samples at tt put the 10 uA knee anywhere from 1.115 to 1.378 V (59 mV sigma at -40 C, 68 mV at 85 C), and some samples drew 1.9 mA at 1.20 V. Two causes were of the same size. The kit draws one 10% emitter-area error for every HBT instance whatever its Nx, which alone gave 47 mV of sigma, and the 1u/4u mirror at 20 nA gave 38 mV. Each bank is now repeated (eight single-emitter q_unit, sixteen q_ptat of four emitters) and the mirror is 16u/16u. The sigma is now 13.5 mV at -40 C and 21 mV at 85 C (limdc, tt, 20 samples), and every sample draws at most 0.54 uA at 1.20 V and at least 1.96 mA at 1.30 V. With the degenerated 2u/2u mirror, limdc at tt over 20 samples puts the knee at 1.215 to 1.270 V at -40 C (sigma 15.2 mV) and 1.200 to 1.280 V at 85 C (21.9 mV), with at most 0.123 and 0.597 uA at 1.20 V and at least 2.27 and 1.98 mA at 1.30 V.
 - **Repeated banks saturated at 85 C.** At a quarter of the current density the unit HBTs' Vbe fell to about 0.4 V at 85 C, below the mirror's Vsg plus a saturation margin, so the unit bank saturated and the limiter drew 19 uA at 1.20 V at tt and 111 uA at ff_hot. The bases now sit on a tap at 0.82 of sense (r_top, r_bottom), which leaves each HBT about 0.45 V of Vce.

@@ -175,6 +175,41 @@ The second review of the plan brought two more cases.
      - As R-5.
      - demod_stop, demod_idle and wake_data_off
 
+Findings on the benches
+-----------------------
+
+Each line below is a case that a bench or its measurement passed without showing what its row claims, with the fix now in the bench and the run or row that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-10
+     - pce's settle step accepted levels that their own windows contradict. At ss_cold the rail at -12.75 dBm fell 6.3 mV between the windows while the hold capacitor's current grew. At tt the level at -13.25 dBm gave a slope of -617 uS, because the blocks' current stepped from 1.09 to 4.01 uA between its windows, and the carried level showed a false dip of PCE to 61.4% (pce on the schematic, the former 0.5 us levels).
+     - pce_peak and pce_range read on false levels
+     - A level is carried on its own slope only. pce refuses a level whose slope is missing or outside 0.5 to 2 times the median of the levels below -14 dBm, whose rail moves against the hold capacitor's current, or whose blocks' current moves by more than 10% between the windows. The limiter's current is not held to a share, since it moves a decade in 37 mV near the knee. The upper levels are held 2.5 us.
+     - pce at every corner (rows pce_peak and pce_range, pending): at tt it refuses the level at -12.25 dBm, where the first cut's limiter still draws 4.1 uA (`signoff sim` on 5689b4b); pytest cases of both findings in tests/test_pce.py
+   * - T-11
+     - demod_idle at ss_cold started from ngspice's transient fallback, and thr still rose at 40 us (102.2 mV at 5 us, 110.4 mV at 40 us).
+     - demod_idle read on a drifting level
+     - rshunt of 1 TOhm lets the operating point converge, and the bench gives no figure while thr's mean moves by more than 1 mV between the run's last two 5 us windows.
+     - demod_idle at ss_cold (row demod_idle): thr at 111.2 mV over the whole run, gap 55.7 mV (`signoff sim` on 69dbd32)
+   * - T-12
+     - ook never read 0.95 to 1.3 of a chip, so a 350 ns glitch at a chip boundary with no carrier edge passed. demod_idle and demod_stop wrote 20 and 10 ns grids, which undid the earlier rule of every time step.
+     - glitches pass the data rows
+     - Each run of equal chips is read as one window at every time step, from 0.3 chip after the carrier edge that starts it to the edge that ends it. demod_idle and demod_stop write every time step.
+     - pytest case of a glitch at a boundary inside a run (two bit errors); rows wake, demod_stop and demod_idle
+   * - T-13
+     - demod_idle_mismatch drew its samples at 25 C only, although the slicer's floor is smallest cold.
+     - matching unproven cold
+     - The samples are drawn at -40 and 85 C.
+     - demod_idle_mismatch over 20 dies at two temperatures: floor 48.5 to 63.3 mV at -40 C and 90.7 to 106.8 mV at 85 C, data never high (`signoff sim` on 69dbd32)
+
 Review checks
 -------------
 

@@ -37,7 +37,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 |---|---|---|---|---|---|
 | sensitivity | at most -12 dBm | -14.38 | -14.42 | -14.23 | met on the schematic; open until the core is drawn |
 | sensitivity_stretch | at most -14 dBm | -14.38 | -14.42 | -14.23 | met on the schematic (stretch) |
-| pce_peak | at least 45% | 73.26 | 74.69 | no figure | open: at ff_hot the -12 dBm level is still moving |
+| pce_peak | at least 45% | 73.26 | 74.69 | no figure | open: at ff_hot the -12 dBm level is still moving; the present pce, which carries a level on its own slope alone, refuses the upper levels at tt (`signoff sim` on 5689b4b, design notes) |
 | pce_range | at least 5 dB | 7.62 | 6.69 | no figure | open, as pce_peak; levels held 40 us at tt give 7.97 dB (outside CI) |
 | pce_range_stretch | at least 8 dB | 7.62 | 6.69 | no figure | missed (stretch) |
 | clamp | at most 1.32 V | 1.268 | 1.251 | 1.233 | met on the schematic: the settled rail after 40 us, moving at most 0.045 mV/us; the cold start peaks at 1.207, 1.174 and 1.203 V |
@@ -70,7 +70,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 
 iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
 
-The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
+The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, pce at tt gives none since its levels are carried on their own slopes alone, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
 
 ## Layout
 
