@@ -36,10 +36,11 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 layout-png: build/layout/rectifier_core.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/rectifier_core.png
 
-# The schematic that LVS compares: the two leaves without their estimated wire loads.
+# The schematic that LVS compares: the two leaves without their estimated wire loads, and without the well
+# diodes (dwell_) and their model, which the layout draws as the PMOS wells themselves.
 build/layout/rectifier_core.spice: build/xschem/rectifier.spice build/xschem/limiter.spice spice/rectifier_core.spice
 	@mkdir -p build/layout
-	cat $^ | grep -v cparasitic > $@
+	cat $^ | grep -v cparasitic | grep -v -i '^xdwell_' | sed '/^\.subckt nwell_diode/,/^\.ends nwell_diode/d' > $@
 
 # LOGIC
 rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.so

@@ -1,10 +1,11 @@
 * reader source and board network
 * The network is designed once at tt for the most power into the pins and then serves every corner.
-* At the sens bench's 1.0 V point the pins take 64.8 kOhm in parallel with 22.3 fF, and 448 nH with a
-* 46.9 fF board capacitor deliver the most power there. cshunt sits 1 fF lower because extra capacitance
-* detunes the network far faster than missing capacitance does.
+* With the thick-oxide switches the pins take about 72 kOhm in parallel with 36.7 fF at the sens bench's
+* 1.0 V point at tt, 39.1 fF at ss_cold and 35.3 fF at ff_hot. 472 nH with a board capacitor designed for
+* 38.0 fF of pins costs 0.11 dB at tt and 0.08 dB at ss_cold, where a design for tt alone would cost 0.36 dB
+* at ss_cold, because extra capacitance detunes the network far faster than missing capacitance does.
 
-.subckt board rf_p rf_n env pav_dbm=-12 lseries=448n cshunt=45.9f
+.subckt board rf_p rf_n env pav_dbm=-12 lseries=472n cshunt=27.8f
 .param freq=900meg quality=20
 .param vpeak={sqrt(8*100*1e-3*10**(pav_dbm/10))}
 .param rseries={2*3.141592653589793*freq*lseries/2/quality}

@@ -73,6 +73,7 @@ set num_threads=1
 save v(vrail) v(sense) v(rf_p) v(rf_n) i(vheld)
 + v(xcore.xrectifier.xp) v(xcore.xrectifier.xn) v(xcore.xrectifier.gp_p) v(xcore.xrectifier.gp_n)
 + v(xcore.xrectifier.gn_p) v(xcore.xrectifier.gn_n)
++ v(xcore.xrectifier.gp_stack_p) v(xcore.xrectifier.gp_stack_n) v(xcore.xrectifier.gn_stack_p) v(xcore.xrectifier.gn_stack_n)
 + v(xcore.xlimiter.c1) v(xcore.xlimiter.c2) v(xcore.xlimiter.gate)
 + v(ib_demod) v(xdemod.ap) v(xdemod.an) v(xdemod.hp) v(xdemod.hn) v(xdemod.env) v(xdemod.thr)
 define peak(a, b) vecmax(abs(a - b))
@@ -119,6 +120,10 @@ let gp_p = v(xcore.xrectifier.gp_p)
 let gp_n = v(xcore.xrectifier.gp_n)
 let gn_p = v(xcore.xrectifier.gn_p)
 let gn_n = v(xcore.xrectifier.gn_n)
+let gp_stack_p = v(xcore.xrectifier.gp_stack_p)
+let gp_stack_n = v(xcore.xrectifier.gp_stack_n)
+let gn_stack_p = v(xcore.xrectifier.gn_stack_p)
+let gn_stack_n = v(xcore.xrectifier.gn_stack_n)
 let pin_p = v(rf_p)
 let pin_n = v(rf_n)
 
@@ -126,32 +131,44 @@ let pin_n = v(rf_n)
 let gs = peak(gp_p, vr)
 let gd = peak(gp_p, xp)
 let ds = peak(xp, vr)
-echo stress mp_switch_p lv $&gs $&gd $&ds
+echo stress mp_switch_p hv $&gs $&gd $&ds
 let gs = peak(gn_p, zero)
 let gd = peak(gn_p, xp)
 let ds = peak(xp, zero)
-echo stress mn_switch_p lv $&gs $&gd $&ds
+echo stress mn_switch_p hv $&gs $&gd $&ds
 let gs = peak(gp_n, vr)
 let gd = peak(gp_n, xn)
 let ds = peak(xn, vr)
-echo stress mp_switch_n lv $&gs $&gd $&ds
+echo stress mp_switch_n hv $&gs $&gd $&ds
 let gs = peak(gn_n, zero)
 let gd = peak(gn_n, xn)
 let ds = peak(xn, zero)
-echo stress mn_switch_n lv $&gs $&gd $&ds
-let gs = peak(vr, gp_p)
+echo stress mn_switch_n hv $&gs $&gd $&ds
+let gs = peak(vr, gp_stack_p)
 let gd = 0
 let ds = gs
-echo stress mn_feedback_gp_p hv $&gs $&gd $&ds
-let gs = peak(vr, gp_n)
+echo stress mn_feedback_gp_upper_p hv $&gs $&gd $&ds
+let gs = peak(gp_stack_p, gp_p)
 let ds = gs
-echo stress mn_feedback_gp_n hv $&gs $&gd $&ds
-let gs = peak(gn_p, zero)
+echo stress mn_feedback_gp_lower_p hv $&gs $&gd $&ds
+let gs = peak(vr, gp_stack_n)
 let ds = gs
-echo stress mn_feedback_gn_p hv $&gs $&gd $&ds
-let gs = peak(gn_n, zero)
+echo stress mn_feedback_gp_upper_n hv $&gs $&gd $&ds
+let gs = peak(gp_stack_n, gp_n)
 let ds = gs
-echo stress mn_feedback_gn_n hv $&gs $&gd $&ds
+echo stress mn_feedback_gp_lower_n hv $&gs $&gd $&ds
+let gs = peak(gn_p, gn_stack_p)
+let ds = gs
+echo stress mn_feedback_gn_upper_p hv $&gs $&gd $&ds
+let gs = peak(gn_stack_p, zero)
+let ds = gs
+echo stress mn_feedback_gn_lower_p hv $&gs $&gd $&ds
+let gs = peak(gn_n, gn_stack_n)
+let ds = gs
+echo stress mn_feedback_gn_upper_n hv $&gs $&gd $&ds
+let gs = peak(gn_stack_n, zero)
+let ds = gs
+echo stress mn_feedback_gn_lower_n hv $&gs $&gd $&ds
 let gs = peak(xn, gp_p)
 let ds = gs
 echo stress mp_feedforward_gp_p lv $&gs $&gd $&ds

@@ -35,9 +35,9 @@ Rectifier and limiter
 - **Operating point lost at ss_cold.** With the switch nodes floating between two off switches at idle, the operating points of sens, pce and stab failed gmin and source stepping at ss_cold. ngspice then dropped the held rail, so the first sens level started near 0 V and was reported as still far from settling, and stab had no operating point at all. The three decks set rshunt to 1 TOhm (about 1 pA a node), and their operating points converge at every corner.
 - **Board network left on the old core.** The rectifier change moved the pins' 1.0 V admittance from 53.8 kOhm to 64.8 kOhm (22.3 fF). The network was designed again for the most power into that load, 448 nH with a 45.9 fF board capacitor, although the old one lost only 0.04 dB.
 - **Limiter trips late on a slow ramp (not fixed).** The first cut's 20 nA Brokaw cell and its 17 MOhm tail took some 30 us to follow the rail, so the trip point rose by about 30 mV on a ramp of 1 mV/us. The cell now runs at about 77 nA a side, and the ramp has not been run again on it, so the item stays in the pending list. On the repaired limiter (below), a scratch run with the rail forced up at 1 mV/us put the 10 uA point at 1.282, 1.305 and 1.256 V (tt, ss_cold, ff_hot) against 1.247, 1.250 and 1.241 V in the DC sweep, and the 1 mA point at 1.294, 1.317 and 1.273 V.
-- **Thin-oxide switches overstressed at +5 dBm (not fixed).** The clamp bench now prints the largest absolute Vgs, Vgd and Vds of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their Vds reaches 1.83 V and Vgs 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. The stress is not only a matter of overload. In a scratch run of the rectifier alone with the rail held at 1.3 V and -11 dBm available, gate to drain reached 2.06 V (PMOS) and 2.14 V (NMOS) at tt, 2.05 and 2.10 V at ss_cold, and 2.02 and 2.10 V at ff_hot. Each PMOS gate's low peak sits about 0.8 V under vrail and its swing is 0.85 of the pin swing, so the gate-drain peak rises about twice as fast as the rail. Below 1.65 V at a 1.32 V rail, the gate could swing only about 1.0 V peak to peak, which takes drive away at the sensitivity point. At +5 dBm about 0.8 mA peak flows through the switches and the switch nodes leave the rails (xp from -0.40 to 1.82 V on a 1.24 V rail), so Vds alone is over the rating.
-- **Three attempts at the thin-oxide stress (not fixed).** Each was run at tt on the clamp bench and sens, in scratch copies of the schematic. Gate capacitors of 3 um in place of 6 um gave 2.56 V of stress and -13.91 dBm. Four 0.5u/0.13u PMOS diodes clamping the PMOS gates to vrail and vss to the NMOS gates gave 2.54 V and -14.68 dBm, because the NMOS clamp raises that gate's DC level. Both together with an input shunt (3 um NMOS from each switch node to vss, keyed by a PMOS detector on the switch node's excursion above vrail) gave 2.05 V but fired on the cold start's charging current, so the rail peaked at 0.875 V at +5 dBm and sensitivity fell to -13.58 dBm. A shunt on the inputs must be keyed by the limiter's reference, not by the switch drop, which changes the limiter and the core's ports. The lv_stress row stays in the pending list with the rectifier unchanged.
-- **NWell of the NMOS gates' feedforward diodes forward biased at the sensitivity point (not fixed).** In the same held scratch runs at -14.4 dBm on a 1.0 V rail the NMOS gates reach -0.53 V at tt, so the NWell of each mp_feedforward_gn sits 0.53 V below the substrate for part of each cycle. The MOS models carry no well diode, so no bench shows the current. It stands in the pending list.
+- **Thin-oxide switches overstressed at +5 dBm.** The clamp bench now prints the largest absolute Vgs, Vgd and Vds of every sg13_lv device in the core. With +5 dBm available the switches see 2.74 V gate to drain at tt and 2.63 V at ff_hot (mp_switch_n, with mn_switch at 2.72 and 2.58 V), because each gate is coupled from the opposite pin while its drain follows its own, so the two swings add. Their Vds reaches 1.83 V and Vgs 1.21 V. The SG13G2 Process Specification (sections 2.1 and 2.2) rates these devices at 1.65 V. The NMOS gates swing to -0.91 V and the switch nodes to -0.59 V during the cold start. The NWells of mp_feedforward_gn_* sit on those gates, so their junctions to the substrate would be forward biased by 0.91 V, a current that the simulation cannot show because the MOS models carry no well diode. The limiter's own devices stay at or below 1.25 V. The stress is not only a matter of overload. In a scratch run of the rectifier alone with the rail held at 1.3 V and -11 dBm available, gate to drain reached 2.06 V (PMOS) and 2.14 V (NMOS) at tt, 2.05 and 2.10 V at ss_cold, and 2.02 and 2.10 V at ff_hot. Each PMOS gate's low peak sits about 0.8 V under vrail and its swing is 0.85 of the pin swing, so the gate-drain peak rises about twice as fast as the rail. Below 1.65 V at a 1.32 V rail, the gate could swing only about 1.0 V peak to peak, which takes drive away at the sensitivity point. At +5 dBm about 0.8 mA peak flows through the switches and the switch nodes leave the rails (xp from -0.40 to 1.82 V on a 1.24 V rail), so Vds alone is over the rating.
+- **Three attempts at the thin-oxide stress.** Each was run at tt on the clamp bench and sens, in scratch copies of the schematic. Gate capacitors of 3 um in place of 6 um gave 2.56 V of stress and -13.91 dBm. Four 0.5u/0.13u PMOS diodes clamping the PMOS gates to vrail and vss to the NMOS gates gave 2.54 V and -14.68 dBm, because the NMOS clamp raises that gate's DC level. Both together with an input shunt (3 um NMOS from each switch node to vss, keyed by a PMOS detector on the switch node's excursion above vrail) gave 2.05 V but fired on the cold start's charging current, so the rail peaked at 0.875 V at +5 dBm and sensitivity fell to -13.58 dBm. A shunt on the inputs must be keyed by the limiter's reference, not by the switch drop, which changes the limiter and the core's ports. The lv_stress row stays in the pending list with the rectifier unchanged. The switches were then made thick oxide (Rectifier within the ratings, below).
+- **NWell of the NMOS gates' feedforward diodes forward biased at the sensitivity point.** In the same held scratch runs at -14.4 dBm on a 1.0 V rail the NMOS gates reach -0.53 V at tt, so the NWell of each mp_feedforward_gn sits 0.53 V below the substrate for part of each cycle. The MOS models carry no well diode, so the diodes were put into the schematic (Wells, below).
 - **Diode-stack sense, for comparison.** A plain stack was run once, DC only, outside CI (a scratch deck): rhigh of about 10 MOhm from sense into two diode-connected sg13_lv_nmos (0.15u/10u) to vss, driving the same gain stage and shunt. Its 10 uA knee lies at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot. It draws 0.11 uA at 1.20 V and 0.93 uA at 1.30 V at ss_cold, and 2.0 mA at 1.20 V and 2.4 mA at 1.30 V at ff_hot. The 0.64 V between the two corners is six times the 0.1 V window, so no centring of a stack fits it, whereas the bandgap cell's knee stays within 1.243 to 1.255 V.
 - **Step too coarse.** A 30 ps step lost 23 mV of rail. sens and pce use 20 ps steps, 7 mV from a 5 ps run.
 - **pce run too long.** Gear at 20 ps steps took 24 minutes a run at tt with three other runs on the machine (30 minutes in the sign-off run). pce now integrates with the trapezoidal method at 40 ps steps, which took 14.1 minutes in the same conditions. On the first cut's netlists at tt it gave a peak PCE of 73.83% against 73.65% and a range of 7.29 dB against 7.31 dB. In a 0.8 us run near a 1.3 V rail, against a 5 ps gear run, it came within 3.2 mV of rail and 0.9% of pin power, where gear at 20 ps came within 2.1 mV and 0.03%. sens keeps gear at 20 ps. Only tt was compared.
@@ -45,6 +45,28 @@ Rectifier and limiter
 - **Clamp read on a rising rail.** The first cut's clamp row took rail_max_v at the last step of a 12 us run while the rail still rose toward the static trip point. The clamp bench now adds a settled run, which starts from the limiter's static clamp at 1 mA (a preset current on the rail that hands over to the carrier within 20 ns), and rail_max_v is printed only when the rail's slope over its last 2 us is within 0.2 mV/us.
 - **Clamp blind to the reader's pattern.** The clamp bench ran a cold start and a settled run under a steady carrier, so it never saw the rail in a gap, the shunt letting go when the carrier stops, or the carrier's return, and its cold-start maximum was the last sample of a rising rail (7.9995 us at every corner in the CI run of 4a042e6). The bench now runs one 13.5 us transient into 200 pF: the +5 dBm cold start to 3 us, then chips of on, off off, on on, off at +5 dBm and the carrier's return at -8 dBm after a two-chip gap. rail_max_v is the highest rail of the whole run and prints as failed when it falls in the last 0.5 us, gap_min_v is the lowest rail in the gaps at +5 dBm (row clamp_gap, at least 1.00 V), and the 40 us settled run is gone. A second mode runs the cold start alone into 10 pF (row clamp_fast), and a third holds the rail at 1.32 V with sense on 1.0 V, so that the shunt stays off, and -11 dBm available. There the source takes what the rectifier delivers beyond its loads, and the stress figures print as failed unless that surplus is positive. The deck carries the bias and the demodulator, whose eight devices on the coupled pin nodes join the stress table, and the thin-oxide gate (1.65 V), the thin-oxide drain-source (1.5 V) and the thick-oxide devices (3.3 V) are judged apart. On the first cut's core at tt (clamp, schematic, one run of each mode) the rail never reached the limiter in the 3 us cold start (1.058 V at its end, 1.082 V at the end of the 10 pF run), fell to 0.858 V in the +5 dBm gaps because the saturated gain stage held the shunt on, and peaked at 1.198 V; the gate stress read 2.69 V and |Vds| 1.79 V, and with the rail held at 1.32 V the rectifier delivered 6.6 uA beyond its loads with 2.17 V of gate stress and 1.50 V of |Vds|. The full run took 13 minutes with six other runs on the machine.
 - **Stab read one current and one crossing.** The first cut's stab bench fed 0.35 mA only and took the phase at the first unity crossing, and a loop of the wrong sign would have read 270 degrees and passed. The bench now runs at 22 uA, 0.35 mA and 1.6 mA (the shunt's knee, mid current and the most that +5 dBm delivers at ff_hot), and heron_wake.stab takes the worst phase over every unity crossing, with the phase followed from 0 degrees at the lowest frequency. pm_deg prints as failed unless the loop gain there exceeds 1 at a phase within 30 degrees of 0.
+
+Rectifier within the ratings
+----------------------------
+
+The switches are now thick oxide at their rated lengths (sg13_hv_nmos 4u/0.6u, sg13_hv_pmos 6u/0.5u), each gate is driven through a 108 fF cap_cmim (8.5 um square), and each gate's feedback is a stack of two diode-connected sg13_hv_nmos (1.33u/0.6u) in place of one. The board network was designed again for the new pins. The candidates below were compared on the sens deck, first in scratch copies of it with the rectifier's netlist replaced and the network's values changed (build/scratch, not kept), and then on the schematic with `signoff sim signoff/heron_wake.toml sens`. A sensitivity from a scratch run is read from the levels that had settled, where the top level had not.
+
+- **Thin-oxide switches with the well diodes.** Today's rectifier with the well diodes and 14.9 fF well loads (below) put the pins at 64.1 kOhm and 30.2 fF, against 23.2 fF before. On the old network (448 nH, 45.9 fF) the rail reached only 0.885 V at -13.5 dBm. With the network designed for those pins (468 nH, 36.2 fF) it read -14.36 dBm at tt (scratch), against -14.38 dBm without the wells. Its switches stay over the thin-oxide rating, as recorded above.
+- **Thick-oxide switches, one feedback diode, old network.** With 4u/0.6u and 6u/0.5u switches and 8.5 um gate capacitors, only 3.1 to 5.8 uW reached the pins at -13 to -11.5 dBm available and the rail stayed at 0.33 to 0.56 V (tt, scratch). With 3u/0.6u, 4.5u/0.5u and 7.5 um capacitors the rail reached 0.51 to 0.73 V. The pins took 31 to 34 fF, so the old network was detuned far past the 1.5 dB that 8% costs.
+- **Thick-oxide switches, one feedback diode, network retuned.** The first arrangement with the well diodes, on a network designed for 80 kOhm and 34 fF (497 nH, 28.4 fF), held 0.946 V at -13.0 dBm and reached 1.0 V near -12.25 dBm at tt (scratch), which misses -12.5 dBm before the other corners are counted. A single hv diode clamps the NMOS gate's high peak at one thick-oxide threshold above vss, so a thick-oxide switch behind it gets almost no overdrive.
+- **Stack of two feedback diodes.** Two diodes lift the NMOS gate's high peak, and lower the PMOS gate's low peak, by a second threshold. On the same network the rail reached 1.0 V at about -13.2 dBm at tt, and on a network for 72 kOhm and 36.7 fF (472 nH, 29.1 fF) at about -12.8 dBm at ss_cold and below -13.5 dBm at ff_hot (scratch). This is the arrangement kept.
+- **Larger gate capacitors.** 11 um capacitors in place of 8.5 um on the stacked arrangement left the rail near 1.0 V at every level from -13.5 to -12 dBm while the pins took 15.7 to 22.9 uW (tt, scratch), and the levels had not settled. It was not carried further.
+- **Larger switches.** 6u/0.6u and 9u/0.5u with 10 um capacitors put 45 fF on the pins, and on the network for 36.7 fF the rail stayed at 0.56 to 0.66 V from -13.5 to -12 dBm at ss_cold (scratch). Their resistance at the pins was not lower than the kept sizes' (78 to 96 kOhm), so it was not retuned.
+- **Network for the kept rectifier.** At its 1.0 V point the pins take about 72 kOhm with 36.7 fF at tt, 39.1 fF at ss_cold and 35.3 fF at ff_hot. A network designed for tt alone would cost 0.36 dB at ss_cold, so it is designed for 38.0 fF of pins (472 nH, 27.8 fF on the board), which costs 0.11 dB at tt, 0.08 dB at ss_cold and 0.43 dB at ff_hot against a network designed for each corner (heron_wake.network).
+- **Floating gates at the start of sens.** With the thick-oxide switches the sens deck's operating point failed at ss_cold (at the limiter's HBT), and at tt the gates started wherever leakage put them, the rail fell from 1.08 to 0.89 V during the first level, and the levels were read unsettled (no figure). The deck now starts the PMOS gates on the rail and the NMOS gates on vss, with starting guesses for the switch nodes and the feedback stacks. Its levels run from -12.5 dBm down, where the kept rectifier crosses 1.0 V.
+- **Stress of the kept rectifier.** The clamp bench at tt (schematic, one run of each mode) reads 1.274 V of thin-oxide gate stress, 1.199 V of thin-oxide |Vds| and 2.976 V on the thick-oxide devices (mp_switch, against 3.3 V) through the +5 dBm cold start and pattern. The 10 pF cold start reads 1.227, 1.120 and 2.856 V. With the rail held at 1.32 V (4.05 uA to spare) it reads 1.320, 1.320 and 2.225 V, the thin-oxide figures being the limiter's shunt, whose drain is the rail. The feedforward diodes see at most 0.79 V and the feedback diodes at most 1.44 V. The rail's course in the pattern is the limiter's, as before (1.042 V at the end of the cold start, 0.863 V in the gaps).
+
+Wells
+-----
+
+- **Well diodes in the schematic.** The NWells of the four feedforward PMOS sit on xp, xn, gn_p and gn_n, all of which swing below vss. Each now carries the kit's NWell-substrate junction at the drawn well (6.32 by 2.40 um, 15.2 um2 and 17.4 um of edge) as dwell_xp, dwell_xn, dwell_gn_p and dwell_gn_n, and LVS drops them with the wire loads. The kit's ddnwpsub stalled the sens deck's transient at 4.5 ns (timestep too small at tt), so the schematic holds its two conduction junctions alone (nwell_diode, the kit's model cards with xd = 0). They give 31 nA at -0.5 V and 50 uA at -0.9 V at 25 C, and 0.51 and 104 uA at 85 C, as ddnwpsub does. The well's capacitance stays in the wire loads (well_xp and the others), now 14.9 fF each, which is ddnwpsub's capacitance at 0 V for that well, against 6 fF before.
+- **Well current.** The well bench holds the rail at 1.0 V through four levels and finds where the rectifier alone holds it, then holds it at 1.32 V with +5 dBm available. At ff_hot (schematic) the point lies at -13.40 dBm, where the four wells pass 0.0054 uA in all and the lowest well sits 0.363 V below vss. At +5 dBm they pass 3.16 uA, with a well 0.693 V below vss. The current flows in sens and pce as well, since the diodes are in the schematic.
+- **PMOS drains over their well.** The switch drains rise above vrail, their NWell, by 0.18 V at the sensitivity point and 0.885 V at +5 dBm (well bench, ff_hot). The MOS model carries that junction's current into vrail, but not the vertical PNP that takes part of it into the substrate, so the layout must collect it.
 
 Repaired limiter, not in the design
 -----------------------------------

@@ -9,8 +9,10 @@ from .waveform import WaveformError, read_values, report
 # Oxide of every device that the deck must report. The SG13G2 Process Specification (sections 2.1, 2.2, 2.4
 # and 2.5) and the kit's corner library headers give the ratings.
 DEVICES = {
-    "mp_switch_p": "lv", "mn_switch_p": "lv", "mp_switch_n": "lv", "mn_switch_n": "lv",
-    "mn_feedback_gp_p": "hv", "mn_feedback_gp_n": "hv", "mn_feedback_gn_p": "hv", "mn_feedback_gn_n": "hv",
+    "mp_switch_p": "hv", "mn_switch_p": "hv", "mp_switch_n": "hv", "mn_switch_n": "hv",
+    "mn_feedback_gp_upper_p": "hv", "mn_feedback_gp_lower_p": "hv", "mn_feedback_gp_upper_n": "hv",
+    "mn_feedback_gp_lower_n": "hv", "mn_feedback_gn_upper_p": "hv", "mn_feedback_gn_lower_p": "hv",
+    "mn_feedback_gn_upper_n": "hv", "mn_feedback_gn_lower_n": "hv",
     "mp_feedforward_gp_p": "lv", "mp_feedforward_gp_n": "lv", "mp_feedforward_gn_p": "lv", "mp_feedforward_gn_n": "lv",
     "mp_diode": "lv", "mp_mirror": "lv", "mp_gain": "lv", "mn_gain": "lv", "mn_shunt": "lv",
     "mn_clamp_p": "lv", "mn_clamp_n": "lv", "mn_clamp_hp": "lv", "mn_clamp_hn": "lv",

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -27,14 +28,14 @@ held_surplus_ua = 4.100000e+00
 
 
 def stress_lines(order=None):
-    """gs rises along the table, mn_switch_n has the largest gd, mn_shunt the largest ds, the first hv device 2.1 V."""
+    """gs rises along the table, mp_feedforward_gn_n has the largest gd, mn_shunt the largest ds, the first hv device 2.1 V."""
     lines = {}
     for index, (device, oxide) in enumerate(DEVICES.items()):
         if oxide == "hv":
             gs, gd, ds = 2.1 - 0.01 * index, 0.0, 2.0
         else:
             gs = 0.5 + 0.005 * index
-            gd = 1.7 if device == "mn_switch_n" else 0.6
+            gd = 1.7 if device == "mp_feedforward_gn_n" else 0.6
             ds = 1.45 if device == "mn_shunt" else 0.4
         lines[device] = f"stress {device} {oxide} {gs:.4f} {gd:.4f} {ds:.4f}"
     names = order or list(DEVICES)
@@ -43,6 +44,7 @@ def stress_lines(order=None):
 
 
 FULL = FULL_HEAD + stress_lines()
+FIRST_LV = next(device for device, oxide in DEVICES.items() if oxide == "lv")
 LAST_LV = [device for device, oxide in DEVICES.items() if oxide == "lv"][-1]
 FIRST_HV = next(device for device, oxide in DEVICES.items() if oxide == "hv")
 
@@ -68,7 +70,7 @@ def test_stress_splits_gate_drain_source_and_oxide():
     index = list(DEVICES).index(LAST_LV)
     assert found["lv_vgs_max_v"] == pytest.approx(0.5 + 0.005 * index)
     assert found["hv_stress_v"] == pytest.approx(2.1 - 0.01 * list(DEVICES).index(FIRST_HV))
-    assert found["stress_mn_switch_n_v"] == pytest.approx(1.7)
+    assert found["stress_mp_feedforward_gn_n_v"] == pytest.approx(1.7)
     assert found["stress_mn_shunt_v"] == pytest.approx(1.45)
 
 
@@ -84,11 +86,10 @@ def test_order_of_lines_does_not_matter():
 
 
 def test_worst_device_is_found_wherever_it_stands():
-    first, last = list(DEVICES)[0], LAST_LV
-    early = FULL.replace(f"stress {first} lv 0.5000 0.6000", f"stress {first} lv 0.5000 1.9000")
-    late = FULL_HEAD + "\n".join(
-        f"stress {last} lv 0.1000 1.9000 0.1000" if line.startswith(f"stress {last} ") else line
-        for line in stress_lines().splitlines()) + "\n"
+    first, last = FIRST_LV, LAST_LV
+    early, late = (FULL_HEAD + "\n".join(
+        f"stress {device} lv 0.1000 1.9000 0.1000" if line.startswith(f"stress {device} ") else line
+        for line in stress_lines().splitlines()) + "\n" for device in (first, last))
     assert figures(early)["lv_stress_v"] == pytest.approx(1.9)
     assert figures(late)["lv_stress_v"] == pytest.approx(1.9)
 
@@ -136,18 +137,20 @@ def test_unknown_device_fails():
 
 
 def test_wrong_oxide_fails():
-    with pytest.raises(WaveformError, match="mp_switch_p as hv"):
-        figures(FULL.replace("stress mp_switch_p lv", "stress mp_switch_p hv"))
+    with pytest.raises(WaveformError, match="mp_switch_p as lv"):
+        figures(FULL.replace("stress mp_switch_p hv", "stress mp_switch_p lv"))
+    with pytest.raises(WaveformError, match="mn_shunt as hv"):
+        figures(FULL.replace("stress mn_shunt lv", "stress mn_shunt hv"))
 
 
 def test_duplicate_device_fails():
     with pytest.raises(WaveformError, match="two stress lines"):
-        figures(FULL + "stress mp_switch_p lv 0.1 0.1 0.1\n")
+        figures(FULL + "stress mp_switch_p hv 0.1 0.1 0.1\n")
 
 
 def test_garbled_stress_fails():
-    with pytest.raises(WaveformError, match="mp_switch_p"):
-        figures(FULL.replace("stress mp_switch_p lv 0.5000", "stress mp_switch_p lv nan"))
+    with pytest.raises(WaveformError, match="mn_shunt"):
+        figures(re.sub(r"stress mn_shunt lv \S+", "stress mn_shunt lv nan", FULL))
 
 
 def test_missing_well_fails():
