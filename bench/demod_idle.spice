@@ -18,6 +18,13 @@ xbias vrail 0 ib_pg ib_demod bias
 xdemod rf_p rf_n vrail 0 ib_demod data demodulator
 xdata_load data_bar data vrail 0 sg13g2_inv_1
 
+* The thick-oxide switches leave their gates, switch nodes and feedback stacks floating with no carrier, and the
+* operating point failed at ff_hot (at the limiter's HBT) until they had starting guesses with both switches off.
+.option rshunt=1e12
+.ic v(xcore.xrectifier.gp_p)=1.2 v(xcore.xrectifier.gp_n)=1.2 v(xcore.xrectifier.gn_p)=0 v(xcore.xrectifier.gn_n)=0
+.nodeset v(vrail)=1.2 v(xcore.xrectifier.xp)=1.2 v(xcore.xrectifier.xn)=1.2 v(xcore.xrectifier.gp_stack_p)=0.6
++ v(xcore.xrectifier.gp_stack_n)=0.6 v(xcore.xrectifier.gn_stack_p)=0 v(xcore.xrectifier.gn_stack_n)=0
+
 .include ../spice/rectifier_core.spice
 .include board.spice
 

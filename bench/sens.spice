@@ -1,10 +1,10 @@
 * heron-wake sensitivity: rail against available power near 1.0 V, steady-rail set-up
 
 .param vdd=1.2 vref=0.6
-.param ptop=-12.5 pstep=0.5 first_us=0.9 step_us=0.8
+.param ptop=-13 pstep=0.4 first_us=0.9 step_us=0.8
 
 * READER
-* Four levels from ptop down to ptop - 1.5 dB, each held step_us after a 20 ns edge. The run starts near
+* Four levels from ptop down to ptop - 3*pstep, each held step_us after a 20 ns edge. The run starts near
 * the first level's settled rail. Stepping down keeps power_good above its falling threshold throughout;
 * stepping up, its rising edge lands in the level next to 1.0 V and draws 2 uA from the rail for 0.1 us.
 .param a0=1 a1={10**(-1*pstep/20)} a2={10**(-2*pstep/20)} a3={10**(-3*pstep/20)}
@@ -27,12 +27,12 @@ rref vref_source vref_pin 10k
 rload vrail 0 100k
 chold hold 0 10p
 vam_hold vrail hold 0
-.ic v(vrail)=1.15
+.ic v(vrail)=1.1
 * The thick-oxide switches' gates start off (gp on the rail, gn on vss). Left to the operating point, the
 * floating gates started wherever leakage put them. At tt the rail then fell 0.2 V in the first level and the
 * levels were read unsettled, and at ss_cold the operating point failed at the limiter's HBT.
-.ic v(xcore.xrectifier.gp_p)=1.15 v(xcore.xrectifier.gp_n)=1.15 v(xcore.xrectifier.gn_p)=0 v(xcore.xrectifier.gn_n)=0
-.nodeset v(xcore.xrectifier.xp)=1.15 v(xcore.xrectifier.xn)=1.15 v(xcore.xrectifier.gp_stack_p)=0.55
+.ic v(xcore.xrectifier.gp_p)=1.1 v(xcore.xrectifier.gp_n)=1.1 v(xcore.xrectifier.gn_p)=0 v(xcore.xrectifier.gn_n)=0
+.nodeset v(xcore.xrectifier.xp)=1.1 v(xcore.xrectifier.xn)=1.1 v(xcore.xrectifier.gp_stack_p)=0.55
 + v(xcore.xrectifier.gp_stack_n)=0.55 v(xcore.xrectifier.gn_stack_p)=0 v(xcore.xrectifier.gn_stack_n)=0
 * At ss_cold the operating point with the rail held failed gmin and source stepping, because the idle switch
 * nodes float between two off switches, and the run then started from a rail near 0 V. 1 TOhm from every node

@@ -23,6 +23,12 @@ vinject inject 0 dc 0 ac 1
 
 * At ff_hot the operating point at 1.6 mA failed every stepping method from 0 V, and starts from the clamp.
 .nodeset v(vrail)=1.25 v(sense)=1.25
+* With the thick-oxide switches it failed at ss_cold as well, at the limiter's HBT, until the switches' gates,
+* switch nodes and feedback stacks had starting guesses with both switches off.
+.nodeset v(xcore.xrectifier.xp)=1.25 v(xcore.xrectifier.xn)=1.25 v(xcore.xrectifier.gp_p)=1.25
++ v(xcore.xrectifier.gp_n)=1.25 v(xcore.xrectifier.gp_stack_p)=0.6 v(xcore.xrectifier.gp_stack_n)=0.6
++ v(xcore.xrectifier.gn_p)=0 v(xcore.xrectifier.gn_n)=0 v(xcore.xrectifier.gn_stack_p)=0
++ v(xcore.xrectifier.gn_stack_n)=0
 
 .include ../spice/rectifier_core.spice
 .include board.spice

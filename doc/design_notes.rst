@@ -58,7 +58,8 @@ The switches are now thick oxide at their rated lengths (sg13_hv_nmos 4u/0.6u, s
 - **Larger gate capacitors.** 11 um capacitors in place of 8.5 um on the stacked arrangement left the rail near 1.0 V at every level from -13.5 to -12 dBm while the pins took 15.7 to 22.9 uW (tt, scratch), and the levels had not settled. It was not carried further.
 - **Larger switches.** 6u/0.6u and 9u/0.5u with 10 um capacitors put 45 fF on the pins, and on the network for 36.7 fF the rail stayed at 0.56 to 0.66 V from -13.5 to -12 dBm at ss_cold (scratch). Their resistance at the pins was not lower than the kept sizes' (78 to 96 kOhm), so it was not retuned.
 - **Network for the kept rectifier.** At its 1.0 V point the pins take about 72 kOhm with 36.7 fF at tt, 39.1 fF at ss_cold and 35.3 fF at ff_hot. A network designed for tt alone would cost 0.36 dB at ss_cold, so it is designed for 38.0 fF of pins (472 nH, 27.8 fF on the board), which costs 0.11 dB at tt, 0.08 dB at ss_cold and 0.43 dB at ff_hot against a network designed for each corner (heron_wake.network).
-- **Floating gates at the start of sens.** With the thick-oxide switches the sens deck's operating point failed at ss_cold (at the limiter's HBT), and at tt the gates started wherever leakage put them, the rail fell from 1.08 to 0.89 V during the first level, and the levels were read unsettled (no figure). The deck now starts the PMOS gates on the rail and the NMOS gates on vss, with starting guesses for the switch nodes and the feedback stacks. Its levels run from -12.5 dBm down, where the kept rectifier crosses 1.0 V.
+- **Floating gates at the start of sens.** With the thick-oxide switches the sens deck's operating point failed at ss_cold (at the limiter's HBT), and at tt the gates started wherever leakage put them, the rail fell from 1.08 to 0.89 V during the first level, and the levels were read unsettled (no figure). The deck now starts the PMOS gates on the rail and the NMOS gates on vss, with starting guesses for the switch nodes and the feedback stacks. Its levels now run from -13 dBm down in 0.4 dB steps, where the kept rectifier crosses 1.0 V. From -12.5 dBm the top level settled near 1.23 V at tt, 54 mV beyond its last window, and with 0.5 dB steps from -13 dBm the lowest level at ss_cold lagged its settled rail by 42 mV. sens carries at most 40 mV and gave no figure in either case.
+- **Operating points of the other benches.** With no carrier the thick-oxide switches leave their gates, the switch nodes and the feedback stacks floating, and the operating point failed at the limiter's HBT in stab at ss_cold and in demod_idle at ff_hot. stab now has starting guesses for those nodes with both switches off. It then converges at every corner, but at ss_cold the knee's point (22 uA fed) lands where the loop gain is 0.0084, so the knee gives no margin there. At 0.35 and 1.6 mA stab reads 79.3 and 89.0 degrees at ss_cold with 10 pF, 61.9 and 85.3 degrees with 200 pF, and the worst margin is 59.6 degrees at tt and 57.9 degrees at ff_hot (schematic). demod_idle starts the gates off and has the same guesses and 1 TOhm from every node, and reads 0 us at every corner. start (at most 1.71 us, bias at least 23.4 nA) and iq (0.809 uA, of which 0.035 uA is the core) need no change.
 - **Stress of the kept rectifier.** The clamp bench at tt (schematic, one run of each mode) reads 1.274 V of thin-oxide gate stress, 1.199 V of thin-oxide |Vds| and 2.976 V on the thick-oxide devices (mp_switch, against 3.3 V) through the +5 dBm cold start and pattern. The 10 pF cold start reads 1.227, 1.120 and 2.856 V. With the rail held at 1.32 V (4.05 uA to spare) it reads 1.320, 1.320 and 2.225 V, the thin-oxide figures being the limiter's shunt, whose drain is the rail. The feedforward diodes see at most 0.79 V and the feedback diodes at most 1.44 V. The rail's course in the pattern is the limiter's, as before (1.042 V at the end of the cold start, 0.863 V in the gaps).
 
 Wells
