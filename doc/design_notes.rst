@@ -59,8 +59,23 @@ The switches are now thick oxide at their rated lengths (sg13_hv_nmos 4u/0.6u, s
 - **Larger switches.** 6u/0.6u and 9u/0.5u with 10 um capacitors put 45 fF on the pins, and on the network for 36.7 fF the rail stayed at 0.56 to 0.66 V from -13.5 to -12 dBm at ss_cold (scratch). Their resistance at the pins was not lower than the kept sizes' (78 to 96 kOhm), so it was not retuned.
 - **Network for the kept rectifier.** At its 1.0 V point the pins take about 72 kOhm with 36.7 fF at tt, 39.1 fF at ss_cold and 35.3 fF at ff_hot. A network designed for tt alone would cost 0.36 dB at ss_cold, so it is designed for 38.0 fF of pins (472 nH, 27.8 fF on the board), which costs 0.11 dB at tt, 0.08 dB at ss_cold and 0.43 dB at ff_hot against a network designed for each corner (heron_wake.network).
 - **Floating gates at the start of sens.** With the thick-oxide switches the sens deck's operating point failed at ss_cold (at the limiter's HBT), and at tt the gates started wherever leakage put them, the rail fell from 1.08 to 0.89 V during the first level, and the levels were read unsettled (no figure). The deck now starts the PMOS gates on the rail and the NMOS gates on vss, with starting guesses for the switch nodes and the feedback stacks. Its levels now run from -13 dBm down in 0.4 dB steps, where the kept rectifier crosses 1.0 V. From -12.5 dBm the top level settled near 1.23 V at tt, 54 mV beyond its last window, and with 0.5 dB steps from -13 dBm the lowest level at ss_cold lagged its settled rail by 42 mV. sens carries at most 40 mV and gave no figure in either case.
+- **Sensitivity of the kept rectifier.** `signoff sim signoff/heron_wake.toml sens` on the schematic reads -13.628 dBm at tt, -13.332 dBm at ss_cold and -13.408 dBm at ff_hot, with the pins at 75.8, 83.7 and 66.3 kOhm and 36.2, 37.9 and 35.1 fF. Every corner holds -12.5 dBm with 0.83 dB to spare, which is the room left for extraction. The -14 dBm stretch is missed by 0.37 to 0.67 dB, where the thin-oxide switches had met it (-14.38, -14.42 and -14.23 dBm).
 - **Operating points of the other benches.** With no carrier the thick-oxide switches leave their gates, the switch nodes and the feedback stacks floating, and the operating point failed at the limiter's HBT in stab at ss_cold and in demod_idle at ff_hot. stab now has starting guesses for those nodes with both switches off. It then converges at every corner, but at ss_cold the knee's point (22 uA fed) lands where the loop gain is 0.0084, so the knee gives no margin there. At 0.35 and 1.6 mA stab reads 79.3 and 89.0 degrees at ss_cold with 10 pF, 61.9 and 85.3 degrees with 200 pF, and the worst margin is 59.6 degrees at tt and 57.9 degrees at ff_hot (schematic). demod_idle starts the gates off and has the same guesses and 1 TOhm from every node, and reads 0 us at every corner. start (at most 1.71 us, bias at least 23.4 nA) and iq (0.809 uA, of which 0.035 uA is the core) need no change.
-- **Stress of the kept rectifier.** The clamp bench at tt (schematic, one run of each mode) reads 1.274 V of thin-oxide gate stress, 1.199 V of thin-oxide |Vds| and 2.976 V on the thick-oxide devices (mp_switch, against 3.3 V) through the +5 dBm cold start and pattern. The 10 pF cold start reads 1.227, 1.120 and 2.856 V. With the rail held at 1.32 V (4.05 uA to spare) it reads 1.320, 1.320 and 2.225 V, the thin-oxide figures being the limiter's shunt, whose drain is the rail. The feedforward diodes see at most 0.79 V and the feedback diodes at most 1.44 V. The rail's course in the pattern is the limiter's, as before (1.042 V at the end of the cold start, 0.863 V in the gaps).
+- **Stress of the kept rectifier.** The clamp bench (schematic, one run of each mode at each corner) reads the figures below. Every thin-oxide figure above 1.1 V belongs to the limiter's shunt, whose drain is the rail, or to the demodulator's devices on the pins. The feedforward diodes see at most 0.76 V and the feedback diodes at most 1.44 V, and the largest thick-oxide figure is the PMOS switch's gate to drain, 3.017 V at ff_hot against 3.3 V. With the rail held at 1.32 V the rectifier delivers 4.05, 1.81 and 2.34 uA beyond its loads, so the held figures are valid. The rail's course in the pattern is the limiter's, as before: 1.042, 1.063 and 1.045 V at the end of the cold start and 0.863, 0.803 and 0.835 V in the gaps, and the 10 pF cold start is still rising at 3 us, so clamp_fast has no figure.
+
+  =======  ===================  ===========  ===================  ======
+  Corner   Mode                 lv gate (V)  lv drain-source (V)  hv (V)
+  =======  ===================  ===========  ===================  ======
+  tt       200 pF and pattern   1.274        1.199                2.976
+  tt       10 pF cold start     1.227        1.120                2.856
+  tt       rail held at 1.32 V  1.320        1.320                2.225
+  ss_cold  200 pF and pattern   1.237        1.172                2.870
+  ss_cold  10 pF cold start     1.233        1.273                2.770
+  ss_cold  rail held at 1.32 V  1.320        1.320                2.225
+  ff_hot   200 pF and pattern   1.224        1.176                3.017
+  ff_hot   10 pF cold start     1.181        1.078                2.918
+  ff_hot   rail held at 1.32 V  1.319        1.320                2.350
+  =======  ===================  ===========  ===================  ======
 
 Wells
 -----
@@ -68,6 +83,8 @@ Wells
 - **Well diodes in the schematic.** The NWells of the four feedforward PMOS sit on xp, xn, gn_p and gn_n, all of which swing below vss. Each now carries the kit's NWell-substrate junction at the drawn well (6.32 by 2.40 um, 15.2 um2 and 17.4 um of edge) as dwell_xp, dwell_xn, dwell_gn_p and dwell_gn_n, and LVS drops them with the wire loads. The kit's ddnwpsub stalled the sens deck's transient at 4.5 ns (timestep too small at tt), so the schematic holds its two conduction junctions alone (nwell_diode, the kit's model cards with xd = 0). They give 31 nA at -0.5 V and 50 uA at -0.9 V at 25 C, and 0.51 and 104 uA at 85 C, as ddnwpsub does. The well's capacitance stays in the wire loads (well_xp and the others), now 14.9 fF each, which is ddnwpsub's capacitance at 0 V for that well, against 6 fF before.
 - **Well current.** The well bench holds the rail at 1.0 V through four levels and finds where the rectifier alone holds it, then holds it at 1.32 V with +5 dBm available. At ff_hot (schematic) the point lies at -13.40 dBm, where the four wells pass 0.0054 uA in all and the lowest well sits 0.363 V below vss. At +5 dBm they pass 3.16 uA, with a well 0.693 V below vss. The current flows in sens and pce as well, since the diodes are in the schematic.
 - **PMOS drains over their well.** The switch drains rise above vrail, their NWell, by 0.18 V at the sensitivity point and 0.885 V at +5 dBm (well bench, ff_hot). The MOS model carries that junction's current into vrail, but not the vertical PNP that takes part of it into the substrate, so the layout must collect it.
+
+- **Wells for the layout.** Each feedforward PMOS (0.3u/4u) needs a well of its own, because the four sit on four different RF nodes: mp_feedforward_gp_p on xn, mp_feedforward_gp_n on xp, mp_feedforward_gn_p on gn_p and mp_feedforward_gn_n on gn_n. Drawn today with a guard ring, each is 6.32 by 2.40 um. Without the ring, NW.c (0.31 um around P+ active) and NW.e (0.24 um around the body tie), with the tie butted to the drain that it shares, give about 5.5 by 0.9 um (5.1 um2, 12.9 um of edge), whose junction carries about 12.0 fF at 0 V against 14.9 fF, and the well loads and the dwell_ diodes would then shrink to match. The thick-oxide PMOS switches can share one well on vrail, which can continue as the ring between the rectifier and the limiter. Every N+ diffusion on xp, xn, gn_p and gn_n (the NMOS switch drains and the upper gn feedback diodes) also goes below vss at +5 dBm and injects into the substrate, as the four wells do, so those devices belong on the side of the rectifier away from the limiter's HBTs.
 
 Repaired limiter, not in the design
 -----------------------------------

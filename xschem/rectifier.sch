@@ -23,7 +23,7 @@ T {108 fF against 6 to 11 fF of thick-oxide gate: 88% of the swing reaches the P
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=c_gate_gn_p model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l5 lab=gn_p}
 C {lab_pin.sym} 700 -170 0 0 {name=l6 lab=rf_n}
-T {108 fF against 6 to 12 fF of gate and 15 fF of well: 80% reaches the NMOS gate} 640 -150 0 0 0.15 0.15 {}
+T {108 fF against 6 to 12 fF of gate and 15 fF of well: about 78% reaches the NMOS gate} 640 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=mp_switch_p l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l7 lab=vrail}
 C {lab_pin.sym} 180 0 0 0 {name=l8 lab=gp_p}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l11 lab=xp}
 C {lab_pin.sym} 180 200 0 0 {name=l12 lab=gn_p}
 C {lab_pin.sym} 220 230 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l14 lab=vss}
-T {thick oxide at its rated L of 0.6 um; 4 um sets about 72 kOhm at 1.0 V, where 3 um lost 1.0 dB} 140 250 0 0 0.15 0.15 {}
+T {thick oxide at its rated L of 0.6 um; 4 um sets about 76 kOhm at the sensitivity point (tt)} 140 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=mn_feedback_gp_upper_p l=0.6u w=1.33u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l15 lab=vrail}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=vrail}
@@ -71,7 +71,7 @@ T {108 fF against 6 to 11 fF of thick-oxide gate: 88% of the swing reaches the P
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=c_gate_gn_n model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l35 lab=gn_n}
 C {lab_pin.sym} 1800 -170 0 0 {name=l36 lab=rf_p}
-T {108 fF against 6 to 12 fF of gate and 15 fF of well: 80% reaches the NMOS gate} 1740 -150 0 0 0.15 0.15 {}
+T {108 fF against 6 to 12 fF of gate and 15 fF of well: about 78% reaches the NMOS gate} 1740 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=mp_switch_n l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l37 lab=vrail}
 C {lab_pin.sym} 1280 0 0 0 {name=l38 lab=gp_n}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1320 170 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1280 200 0 0 {name=l42 lab=gn_n}
 C {lab_pin.sym} 1320 230 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l44 lab=vss}
-T {thick oxide at its rated L of 0.6 um; 4 um sets about 72 kOhm at 1.0 V, where 3 um lost 1.0 dB} 1240 250 0 0 0.15 0.15 {}
+T {thick oxide at its rated L of 0.6 um; 4 um sets about 76 kOhm at the sensitivity point (tt)} 1240 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=mn_feedback_gp_upper_n l=0.6u w=1.33u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=vrail}
 C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=vrail}
