@@ -73,7 +73,7 @@ set num_threads=1
 save v(vrail) v(sense) v(rf_p) v(rf_n) i(vheld)
 + v(xcore.xrectifier.xp) v(xcore.xrectifier.xn) v(xcore.xrectifier.gp_p) v(xcore.xrectifier.gp_n)
 + v(xcore.xrectifier.gn_p) v(xcore.xrectifier.gn_n)
-+ v(xcore.xlimiter.c1) v(xcore.xlimiter.c2) v(xcore.xlimiter.gate)
++ v(xcore.xlimiter.c1) v(xcore.xlimiter.c2) v(xcore.xlimiter.gate) v(xcore.xlimiter.sd) v(xcore.xlimiter.sm)
 + v(ib_demod) v(xdemod.ap) v(xdemod.an) v(xdemod.hp) v(xdemod.hn) v(xdemod.env) v(xdemod.thr)
 define peak(a, b) vecmax(abs(a - b))
 
@@ -169,13 +169,15 @@ echo stress mp_feedforward_gn_n lv $&gs $&gd $&ds
 let c1 = v(xcore.xlimiter.c1)
 let c2 = v(xcore.xlimiter.c2)
 let gate = v(xcore.xlimiter.gate)
-let gs = peak(c2, sense)
+let sd = v(xcore.xlimiter.sd)
+let sm = v(xcore.xlimiter.sm)
+let gs = peak(c2, sd)
 let gd = 0
 let ds = gs
 echo stress mp_diode lv $&gs $&gd $&ds
-let gs = peak(c2, sense)
+let gs = peak(c2, sm)
 let gd = peak(c2, c1)
-let ds = peak(c1, sense)
+let ds = peak(c1, sm)
 echo stress mp_mirror lv $&gs $&gd $&ds
 let gs = peak(c1, sense)
 let gd = peak(c1, gate)

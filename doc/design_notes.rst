@@ -49,7 +49,7 @@ Rectifier and limiter
 Repaired limiter, not in the design
 -----------------------------------
 
-The limiter in the schematic is still the first cut's. It draws 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the 40 samples draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench's settled run of 10 us its rail was still rising at the end (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v printed as failed. The cell's 20 nA take 10 to 30 us to reach the static trip, so the settled run now lasts 40 us. It ends at 1.268, 1.251 and 1.233 V, moving at most 0.05 mV/us (clamp on the schematic, one run at each corner), and the clamp row is met. The cold start ends at 1.203, 1.171 and 1.200 V, still below the static clamp, which clamp_cold_settle holds to 1.20 V.
+Before the rebuild below, the limiter in the schematic was the first cut's. It drew 0.024, 0.013 and 0.058 uA at 1.00 V and 0.035, 0.019 and 0.68 uA at 1.20 V, and 2.11, 1.86 and 2.32 mA at 1.30 V (limdc, tt, ss_cold, ff_hot), and stab reads at least 57.9 degrees over its three currents and two loads. Under mismatch it misses both window rows (limdc, tt, 20 samples at each of -40 and 85 C): 10 of the 40 samples draw up to 1.93 mA at 1.20 V and 15 draw as little as 0.03 uA at 1.30 V. In the clamp bench's settled run of 10 us its rail was still rising at the end (2.68, 2.66 and 1.26 mV/us at tt, ss_cold and ff_hot), so rail_max_v printed as failed. The cell's 20 nA take 10 to 30 us to reach the static trip, so the settled run now lasts 40 us. It ends at 1.268, 1.251 and 1.233 V, moving at most 0.05 mV/us (clamp on the schematic, one run at each corner), and the clamp row is met. The cold start ends at 1.203, 1.171 and 1.200 V, still below the static clamp, which clamp_cold_settle holds to 1.20 V.
 
 A repaired limiter was built and run on the schematic, and the notes below record it. It met the mismatch rows, the clamp bench and stab at every corner, but its shunt turned partly on below the window while the rail rose. In the pce bench, which climbs from 0.26 V in steps, the rail at -14 dBm reached only 0.73 V at ss_cold (about 1.0 V on the first cut), and pce read the rail as still far from settling at -13 dBm (tt), -16 dBm (ss_cold) and -10.75 dBm (ff_hot), so pce_peak and pce_range had no value at any corner. A limiter that robs the rail during a cold start costs sensitivity in use, so it was not put into the design. Removing its 54 fF c_hold, or tying it to sense, cost the knee's phase margin on 200 pF at ff_hot (37.1 and 35.0 degrees, stab).
 

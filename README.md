@@ -19,7 +19,7 @@ heron-wake is a passive 900 MHz wake-up and power-good hard macro in IHP SG13G2 
 | Cell | Source | Ports |
 |---|---|---|
 | rectifier | xschem/rectifier.sch | rf_p rf_n vrail vss |
-| limiter | xschem/limiter.sch | sense vrail vss |
+| limiter | xschem/limiter.sch | sense vrail shunt vss |
 | rectifier_core | spice/rectifier_core.spice, layout/rectifier_core.tcl | rf_p rf_n vrail sense vss |
 | bias | xschem/bias.sch | vrail vss ib_pg ib_demod |
 | power_good | xschem/power_good.sch | vrail vss vref ib_pg trim3 trim2 trim1 trim0 hold pgood |
@@ -70,7 +70,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 
 iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
 
-The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
+The results table above comes from the first cut's limiter. The limiter has since been rebuilt for matching and speed (design notes, Rebuilt limiter): eight unit and 24 ratio HBTs as separate instances, a degenerated mirror with dummies and a tail capacitor. It meets its DC window at every corner, the mismatch rows, the knee's 3-sigma row and limiter_pm, but not yet clamp, clamp_gap, clamp_fast, limiter_settle or limiter_rise_shunt, which stand in signoff/pending with their figures, and the drawn core still carries the first cut's limiter.
 
 ## Layout
 
