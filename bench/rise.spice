@@ -57,16 +57,15 @@ rload vrail 0 100k
 set num_threads=1
 save v(vrail) i(vshunt)
 let stop = 1e-6*rise_us
-tran 40p $&stop 0 40p
+tran 2n $&stop 0 40p
 
 * RISE
-* The post script refuses a run whose rail never reaches 1.15 V.
-meas tran rise_low when v(vrail)=0.5 rise=1
-meas tran rise_high when v(vrail)=1.15 rise=1
-let rise_low_us = 1e6*rise_low
-let rise_high_us = 1e6*rise_high
-meas tran rise_shunt max i(vshunt) from=$&rise_low to=$&rise_high
-let rise_shunt_ua = 1e6*rise_shunt
+* The shunt's current carries the carrier's displacement current and the trapezoidal method's ringing, both of
+* which average out, so the post script reads its charge and averages it over 10 ns windows.
+let charge = integ(i(vshunt))
+let rail = v(vrail)
+linearize rail charge
+wrdata rise.txt rail charge
 let end_us = 1e6*stop
-print rise_low_us rise_high_us rise_shunt_ua end_us
+print end_us
 .endc

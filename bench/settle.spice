@@ -4,9 +4,9 @@
 .param below={10**(-step_db/20)}
 
 * READER
-* The carrier holds step_db below pav_dbm for 2 us, where the rail settles near the clamp, then steps up to pav_dbm
+* The carrier holds step_db below pav_dbm for 4 us, where the rail settles near the clamp, then steps up to pav_dbm
 * with a 20 ns edge and holds it 4 us.
-venv env 0 pwl(0 {below} 2u {below} 2.02u 1 6u 1)
+venv env 0 pwl(0 {below} 4u {below} 4.02u 1 8u 1)
 xboard rf_p rf_n env board pav_dbm={pav_dbm}
 
 * CORE, BLOCKS AND HOLD
@@ -31,18 +31,18 @@ rload vrail 0 100k
 .control
 set num_threads=1
 save v(vrail) i(vshunt)
-tran 40p 6u 0 40p
+tran 40p 8u 0 40p
 
 * RAIL AROUND THE STEP
 * Each level is the rail's mean over 0.1 us, about 90 carrier periods. The post script takes the settled rail
 * from the last window and refuses it unless the windows before it agree.
-meas tran rail_before avg v(vrail) from=1.9u to=2.0u
-meas tran rail_after avg v(vrail) from=3.97u to=4.07u
-meas tran rail_late_a avg v(vrail) from=4.9u to=5.0u
-meas tran rail_late_b avg v(vrail) from=5.4u to=5.5u
-meas tran rail_late_c avg v(vrail) from=5.9u to=6.0u
-meas tran rail_peak max v(vrail) from=2.0u to=6.0u
-meas tran shunt_end avg i(vshunt) from=5.9u to=6.0u
+meas tran rail_before avg v(vrail) from=3.9u to=4.0u
+meas tran rail_after avg v(vrail) from=5.97u to=6.07u
+meas tran rail_late_a avg v(vrail) from=6.9u to=7.0u
+meas tran rail_late_b avg v(vrail) from=7.4u to=7.5u
+meas tran rail_late_c avg v(vrail) from=7.9u to=8.0u
+meas tran rail_peak max v(vrail) from=4.0u to=8.0u
+meas tran shunt_end avg i(vshunt) from=7.9u to=8.0u
 let shunt_end_ua = 1e6*shunt_end
 print rail_before rail_after rail_late_a rail_late_b rail_late_c rail_peak shunt_end_ua
 .endc

@@ -90,6 +90,95 @@ A lock that holds the shunt off during a slow rise has to let go within a few hu
 - **Trip point moved with the resistor corners.** With rppd in R1 against the temperature slope, the knee spread by 66 mV between ss and ff at 25 C (44 mV of it from rppd against rhigh). Every resistor is rhigh now, R2/R1 is set where the cell's output is flat over -40 to 85 C, and the tap scales that output to the window. The knee lies between 1.243 and 1.255 V at tt, ss_cold and ff_hot, each at -40, 25 and 85 C.
 - **Loop phase past -360 degrees.** The tap's 3.6 MOhm source resistance and 0.5 pF of bases put a pole near 90 kHz into the loop, and the stab bench read the phase through -360 degrees with the gain still near 10 (margin -311 degrees at tt). c_tap (1.4 pF) across r_top makes the divider follow sense at every frequency. Over the three shunt currents and both loads the stab bench now reads a worst margin of 59.2 degrees at tt (0.35 mA, 10 pF), 63.4 at ss_cold (0.35 mA, 10 pF) and 49.9 at ff_hot (the knee current with 200 pF).
 
+Rebuilt limiter
+---------------
+
+The limiter in the schematic is rebuilt for matching and speed. It keeps the first cut's loop: a self-referenced HBT Brokaw cell on a tap of sense, a PMOS mirror, one inverting gain stage (mp_gain, mn_gain) and the NMOS shunt on vrail, whose source has a port of its own. vref plays no part in it, and the cell's tail returns to vss, not to the shunt's source.
+
+- **Cell.** Eight unit HBTs of one emitter and 24 ratio HBTs of ten emitters, each a separate npn13G2 instance, give an emitter ratio of 30. R1 is 0.55 MOhm and R2 1.6 MOhm, and the bases sit at 0.865 of sense (r_top 1.28 MOhm, r_bottom 8.2 MOhm, c_tap 1.4 pF). The cell carries about 150 nA a side at the trip point, and the limiter draws 0.39 uA at 1.20 V at tt.
+- **Self-heating.** Every HBT has selft = 0. At these currents the thermal node's time constant is about 5 ns and its rise about 0.3 mK, so the model leaves it out and saves a node in each of the 32 devices.
+- **Mirror.** 8u/4u PMOS in two fingers each, with 0.36 MOhm of rhigh in each source (55 mV), drawn ABBA between two dummies whose terminals all sit on sense.
+- **Compensation.** c_track (c1 to sense) and c_miller (c1 to the gate) are both 150 fF, so c1 follows a rising rail and the gain stage stays off during a cold start. c_tail (0.49 pF from the tail to vss) turns a fast rise into an early trip that lets go within R2 c_tail (0.8 us). Its rate term also gives the loop its phase at the knee on 200 pF, which the repaired limiter took from a path between the rail and the gain stage.
+
+For the layout the 32 HBTs form one common-centroid array of four rows of eight. The unit devices sit at the second, fourth, fifth and seventh places of the two middle rows, each centred in a cell of the ratio devices' pitch:
+
+::
+
+    R R R R R R R R
+    R U R U U R U R
+    R U R U U R U R
+    R R R R R R R R
+
+The limiter holds 32 HBTs, 7 MOS (two of them dummies), 6 rhigh resistors and 4 cap_cmim.
+
+Figures of the rebuilt limiter on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Current at 1.00 V, at 1.20 V and at 1.30 V; 10 uA knee
+     - 0.279 uA, 0.387 uA, 2176 uA, 1.245 V (tt); 0.151 uA, 0.225 uA, 1874 uA, 1.235 V (ss_cold); 0.525 uA, 0.705 uA, 2418 uA, 1.2585 V (ff_hot)
+     - limdc, no mismatch
+   * - Knee under mismatch, mean, sigma and mean plus and minus 3 sigma
+     - 1.2325 V, 8.03 mV, 1.2084 to 1.2566 V (-40 C); 1.2556 V, 12.28 mV, 1.2188 to 1.2925 V (85 C)
+     - limdc, tt, 20 samples at each temperature
+   * - Current at 1.20 V and at 1.30 V under mismatch
+     - at most 0.518 uA, at least 1975 uA
+     - the same 40 samples
+   * - Phase margin
+     - 48.7 degrees (ff_hot, 200 pF, 1.6 mA), 52.2 to 56.6 degrees at the other corners and loads
+     - stab, three corners, 10 and 200 pF
+   * - +5 dBm cold start and pattern into 200 pF
+     - highest rail 1.3582 V at 1.39 us, in the cold start; 1.2996 V over its last 0.5 us; lowest rail in the +5 dBm gaps 0.974 V (first) and 1.079 V (second), 1.071 V in the gap before the -8 dBm return
+     - clamp, tt
+   * - +5 dBm cold start into 10 pF
+     - no figure: the rail is still rising at the end of the 3 us run (1.2102 V)
+     - clamp, tt, storage_pf = 10
+   * - Run time of the clamp bench
+     - 629 s wall for the 13.5 us run, with its two shorter modes and up to six other simulations on the eight cores
+     - clamp, tt
+   * - Rail 2 us after a 3 dB step of the carrier, from its settled value, 10 pF
+     - 2.95 mV at -8 dBm (settled at 1.2479 V, 54 mV of overshoot), 1.33 mV at +5 dBm (settled at 1.2484 V)
+     - settle, tt
+   * - Largest shunt current, 10 ns mean, while the rail rises through 0.5 to 1.15 V into 200 pF
+     - 0.0006 uA at -12 dBm (10.3 us), 0.0089 uA at -8 dBm (3.3 us)
+     - rise, tt
+   * - Quiescent current at 1.2 V
+     - 1.160 uA in all, 0.386 uA of it in the rectifier and limiter
+     - iq, tt
+
+What is not met yet, and why:
+
+- **Slew at c1.** The cell's differential current is small. A few tens of millivolts above the trip point it is some tens of nanoamperes, because the tail current grows only by the step over R2. The c1 node has to move some 0.4 V against c_track and c_miller before the shunt conducts milliamperes, which takes about a microsecond. The +5 dBm cold start into 200 pF rises at about 1 V/us, near the rate where c_tail trips the cell, so the rail overshoots before the loop catches it, and in a gap at +5 dBm about 1 mA leaves 200 pF at 5 V/us until c1 has moved back.
+- **Early trip into 10 pF.** The same rate term trips the cell during the +5 dBm cold start into 10 pF, and the shunt then holds the rail near 1.2 V while the rectifier's current rises.
+- **Settling.** At +5 dBm the rail settles within 2 mV, but at -8 dBm it still stands 2.95 mV above its final value 2 us after the step. The shunt carries only 27 uA there, where the loop is slowest.
+
+Arrangements tried on the way, in scratch decks at tt unless a corner is named. The DC deck swept the limiter alone as limdc does, and the mismatch runs drew 20 seeds at each temperature. Three quick proxies stood in for the RF benches: a ramp of the rail through 20 Ohm at 0.15, 1 and 10 V/us (largest shunt current below 1.15 V), a step of a current source on the rail from 60 to 120 uA and from 0.6 to 1.2 mA with 10 and 200 pF (distance from the final rail 2 us after the step), and a 1.2 mA source into 200 pF from 0 V with a 2 us gap (highest rail, lowest rail in the gap).
+
+- **8 unit and 16 ratio HBTs (ratio 20).** Knee sigma 10.4 mV at -40 C and 14.2 mV at 85 C, with 3 sigma reaching 1.192 V at 85 C. With the MOS, the resistors or the HBTs alone drawn, the 85 C sigma was 2.1, 3.3 and 13.0 mV, so the HBT count sets it.
+- **8 unit and 24 or 32 ratio HBTs (ratio 30 or 40).** Sigma 8.2 and 7.4 mV at -40 C and 11.3 and 11.2 mV at 85 C. Eight more ratio devices gained nothing measurable at 85 C, where the unit bank carries most of the variance, so 24 were kept.
+- **HBT count against run time.** 0.4 us of the clamp bench's 10 pF mode took 13.9 s of CPU with the first cut's two HBTs, 17.7 s with 24 and 20.2 s with 40 (selft = 0 on the new banks).
+- **Tap raised to 0.87 with a 4u/4u mirror and 0.5 MOhm in each source.** At 85 C the ratio bank's collector sat 0.30 V below its base and the bank saturated, so the knee fell to 1.198 V (tt, 85 C) and 1.153 V (ss_cold, 85 C). An 8u/4u mirror with 55 mV of degeneration keeps the collectors up.
+- **First cut's compensation (24 fF each for c_miller and c_track) on the new cell.** Phase margin at the knee on 200 pF of -12.4, -18.8 and -5.8 degrees (stab, tt, ss_cold, ff_hot).
+- **c_miller of 0.6 pF.** Stab at least 50.7 degrees, but c1 lagged a rising rail through the Miller capacitor. rise at -8 dBm read 31.5 uA, clamp peaked at 1.344 V at the carrier's return at +5 dBm with 0.848 V in the gap, and in the settle bench the rail stood at 1.50 V before the step and peaked at 1.73 V at -8 dBm (clamp, rise and settle at tt, schematic).
+- **c_miller and c_track of 0.6 pF each.** Stab at least 46.8 degrees and at most 0.38 uA on the slow ramp, but the step proxy stood 54 to 131 mV from its final rail 2 us after the step.
+- **A PMOS diode clamping c1 against windup.** It loaded c1 near the trip point and moved the knee to 1.35 to 1.40 V.
+- **The shunt driven as a mirror from an NMOS diode on the gate.** The mirror's ratio cannot make up for the cell's small current, so the limiter drew only 145 to 942 uA at 1.30 V, and the knee's margin read -3 to -27 degrees.
+- **c1 held to sense by c_track with a resistor to a zero, and a resistor from the gate to vss.** No shunt current on any ramp, but the shunt did not reach 0.5 mA within 3 us of the rail reaching 1.32 V, and the margin read -45 to 54 degrees.
+- **A capacitor from sense to the gate (96 to 294 fF).** The knee's margin on 200 pF read -14 to 12 degrees, and in the gap proxy the lowest rail rose only from 0.50 to 0.51 V.
+- **c_tail.** With 24 fF for c_miller and c_track and 150 to 300 fF on the tail, the step proxy settled within 1.5 to 7 mV, but the margin fell to 22 to 46 degrees. The margin rises with c_miller and c_tail, and the rise shunt and the step's settling grow with c_miller, so 150 fF for c_miller and c_track with 0.49 pF on the tail is the balance we found. 0.86 pF on the tail cut the proxy's cold-start peak from 1.42 to 1.21 V but held the rail near 1.06 V after the carrier's return, and the margin fell to 37.9 degrees.
+- **Cell current raised by 1.4.** R1, R2 and the mirror's resistors scaled down by 1.4 cut the step proxy's error at tt from 12 to 6 mV (60 to 120 uA, 10 pF) and raised the current at 1.20 V from 0.31 to 0.39 uA. This is the cell in the design.
+- **Cell current raised by a further 1.25.** The step proxy's error halved again (2.6 mV), but the knee's margin on 200 pF fell to 42.3 degrees at ff_hot, and to 43.8 degrees with c_tail scaled up with it (stab). It is not in the design.
+- **Shunt of 8 um.** The cold-start proxy's peak fell from 1.41 to 1.35 V at tt, but at ss_cold the rail sat at 0.92 V after the carrier's return. It is not in the design.
+
+Two of the new benches misread at first, and both are fixed:
+
+- **Rise read the integration's ringing.** The first rise bench took the largest instantaneous current in the shunt's ammeter. At -12 dBm it read 24.0 uA, but the current alternated by plus and minus 23.7 uA from step to step about a mean of 4 pA, with the gate at 1 mV. The trapezoidal method rings on the current of a node held by capacitors, and the carrier's displacement current adds to it. The deck now writes the shunt's charge on a 2 ns grid, and heron_wake.rise takes the largest mean over 10 ns windows, which read 0.0006 and 0.0089 uA where the first bench read 24.0 and 1.64 uA (tt).
+- **Settle stepped from an unsettled rail.** The first settle bench held the lower power for 2 us from a rail preset at 1.24 V. The carrier's start pushed the rail to 1.39 V, so the step began while the limiter was still pulling it down, and the last microsecond moved by 1.6 mV (tt, -8 dBm). The lower power is now held 4 us, after which the rail stands within 9 mV of its settled value.
+
 Demodulator
 -----------
 

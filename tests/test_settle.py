@@ -6,8 +6,8 @@ from heron_wake.settle import figures, main
 from heron_wake.waveform import WaveformError
 
 LOG = """\
-rail_before         =  1.240000e+00 from=  1.900000e-06 to=  2.000000e-06
-rail_after          =  1.251500e+00 from=  3.970000e-06 to=  4.070000e-06
+rail_before         =  1.240000e+00 from=  3.900000e-06 to=  4.000000e-06
+rail_after          =  1.251500e+00 from=  5.970000e-06 to=  6.070000e-06
 rail_late_a         =  1.250200e+00 from=  4.900000e-06 to=  5.000000e-06
 rail_late_b         =  1.250100e+00 from=  5.400000e-06 to=  5.500000e-06
 rail_late_c         =  1.250000e+00 from=  5.900000e-06 to=  6.000000e-06
