@@ -131,18 +131,24 @@ Figures of the rebuilt limiter on the schematic:
    * - Phase margin
      - 48.7 degrees (ff_hot, 200 pF, 1.6 mA), 52.2 to 56.6 degrees at the other corners and loads
      - stab, three corners, 10 and 200 pF
-   * - +5 dBm cold start and pattern into 200 pF
-     - highest rail 1.3582 V at 1.39 us, in the cold start; 1.2996 V over its last 0.5 us; lowest rail in the +5 dBm gaps 0.974 V (first) and 1.079 V (second), 1.071 V in the gap before the -8 dBm return
-     - clamp, tt
+   * - +5 dBm cold start and pattern into 200 pF: highest rail
+     - 1.3582 V at 1.39 us (tt), 1.6200 V at 1.68 us (ss_cold), both in the cold start; 1.4581 V at 6.57 us (ff_hot), at the carrier's return after the first gap
+     - clamp, three corners
+   * - The same run: rail over the last 0.5 us of the cold start
+     - 1.2996 V (tt), 1.5007 V (ss_cold), 1.2783 V (ff_hot)
+     - clamp, three corners
+   * - The same run: lowest rail in the +5 dBm gaps
+     - 0.974 V (tt), 0.876 V (ss_cold), 0.983 V (ff_hot)
+     - clamp, three corners
    * - +5 dBm cold start into 10 pF
-     - no figure: the rail is still rising at the end of the 3 us run (1.2102 V)
-     - clamp, tt, storage_pf = 10
+     - no figure at any corner: the highest rail falls in the run's last 0.5 us (1.2102, 1.3202 and 1.2751 V at tt, ss_cold and ff_hot)
+     - clamp, storage_pf = 10, three corners
    * - Run time of the clamp bench
      - 629 s wall for the 13.5 us run, with its two shorter modes and up to six other simulations on the eight cores
      - clamp, tt
    * - Rail 2 us after a 3 dB step of the carrier, from its settled value, 10 pF
-     - 2.95 mV at -8 dBm (settled at 1.2479 V, 54 mV of overshoot), 1.33 mV at +5 dBm (settled at 1.2484 V)
-     - settle, tt
+     - 2.95 mV at -8 dBm (settled at 1.2479 V, 54 mV of overshoot), 1.33 mV at +5 dBm (settled at 1.2484 V), tt; 1.73 mV at -8 dBm at ff_hot; at ss_cold and -8 dBm the rail was held at 0.618 V (below)
+     - settle, tt at both powers, ss_cold and ff_hot at -8 dBm
    * - Largest shunt current, 10 ns mean, while the rail rises through 0.5 to 1.15 V into 200 pF
      - 0.0006 uA at -12 dBm (10.3 us), 0.0089 uA at -8 dBm (3.3 us)
      - rise, tt
@@ -154,6 +160,7 @@ What is not met yet, and why:
 
 - **Slew at c1.** The cell's differential current is small. A few tens of millivolts above the trip point it is some tens of nanoamperes, because the tail current grows only by the step over R2. The c1 node has to move some 0.4 V against c_track and c_miller before the shunt conducts milliamperes, which takes about a microsecond. The +5 dBm cold start into 200 pF rises at about 1 V/us, near the rate where c_tail trips the cell, so the rail overshoots before the loop catches it, and in a gap at +5 dBm about 1 mA leaves 200 pF at 5 V/us until c1 has moved back.
 - **Early trip into 10 pF.** The same rate term trips the cell during the +5 dBm cold start into 10 pF, and the shunt then holds the rail near 1.2 V while the rectifier's current rises.
+- **Hold-down at ss_cold.** In the settle bench at ss_cold and -8 dBm the rail, preset at 1.24 V, stood at 0.580 V before the step and at 0.618 V to the end of the 8 us run, with 44 uA in the shunt. At that rail the tap sits near 0.53 V and the cell carries no current, so nothing pulls c1 back to sense, and the gain stage keeps the shunt on. The settle bench now refuses a rail that settles below 1.15 V. A weak path from sense to c1 that the cell overrides would end this state; it was not tried.
 - **Settling.** At +5 dBm the rail settles within 2 mV, but at -8 dBm it still stands 2.95 mV above its final value 2 us after the step. The shunt carries only 27 uA there, where the loop is slowest.
 
 Arrangements tried on the way, in scratch decks at tt unless a corner is named. The DC deck swept the limiter alone as limdc does, and the mismatch runs drew 20 seeds at each temperature. Three quick proxies stood in for the RF benches: a ramp of the rail through 20 Ohm at 0.15, 1 and 10 V/us (largest shunt current below 1.15 V), a step of a current source on the rail from 60 to 120 uA and from 0.6 to 1.2 mA with 10 and 200 pF (distance from the final rail 2 us after the step), and a 1.2 mA source into 200 pF from 0 V with a 2 us gap (highest rail, lowest rail in the gap).

@@ -44,6 +44,16 @@ def test_moving_rail_gives_no_figure(window, level):
     assert found["settled_v"] == pytest.approx(1.25)
 
 
+def test_rail_held_below_the_window_gives_no_figure():
+    held = LOG
+    for name in ("rail_after", "rail_late_a", "rail_late_b", "rail_late_c"):
+        old = next(line for line in LOG.splitlines() if line.startswith(name))
+        held = held.replace(old, old.replace(old.split()[2], "6.180000e-01"))
+    found = figures(held)
+    assert math.isnan(found["settle_mv"])
+    assert found["settled_v"] == pytest.approx(0.618)
+
+
 def test_missing_value_fails():
     with pytest.raises(WaveformError, match="rail_after was not printed"):
         figures("\n".join(line for line in LOG.splitlines() if not line.startswith("rail_after")))

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Bandgap trip point: the shunt turns on where the unit bank's current passes the ratio bank's, at} 0 -1060 0 0 0.3 0.3 {}
-T {(Vbe + (2 R2/R1) Vt ln 30) / 0.86 = 1.25 V on sense. sense feeds the cell and the gain stage; vrail only the shunt.} 0 -1030 0 0 0.3 0.3 {}
+T {(Vbe + (2 R2/R1) Vt ln 30) / 0.865 = 1.25 V on sense. sense feeds the cell and the gain stage; vrail only the shunt.} 0 -1030 0 0 0.3 0.3 {}
 T {The kit draws one 10% area error for each HBT instance whatever its Nx, so each bank is made of separate} 0 -1000 0 0 0.3 0.3 {}
 T {instances: 8 unit devices of one emitter and 24 ratio devices of ten (ratio 30). Drawn as one common-centroid array.} 0 -970 0 0 0.3 0.3 {}
-T {selft=0 on every HBT: at 100 nA self-heating has a time constant of about 5 ns and heats by about 0.3 mK.} 0 -940 0 0 0.3 0.3 {}
+T {selft=0 on every HBT: at about 150 nA a side self-heating has a time constant of about 5 ns and heats by about 0.3 mK.} 0 -940 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -700 0 0 {name=p1 lab=sense}
 C {iopin.sym} 0 -670 0 0 {name=p2 lab=vrail}
 C {iopin.sym} 0 -640 0 0 {name=p3 lab=shunt}
