@@ -70,7 +70,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 
 iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis.
 
-The results table above comes from the first cut's limiter. The limiter has since been rebuilt for matching and speed (design notes, Rebuilt limiter): eight unit and 24 ratio HBTs as separate instances, a degenerated mirror with dummies and a tail capacitor. It meets its DC window at every corner, the mismatch rows, the knee's 3-sigma row and limiter_pm, but not yet clamp, clamp_gap, clamp_fast, limiter_settle or limiter_rise_shunt, which stand in signoff/pending with their figures, and the drawn core still carries the first cut's limiter.
+The results table above comes from the first cut's limiter. The limiter has since been rebuilt for matching and speed (design notes, Rebuilt limiter): eight unit and 24 ratio HBTs as separate instances, a degenerated mirror with dummies and a tail capacitor. On the schematic it meets its DC window at every corner, both mismatch rows, the knee's 3-sigma row, limiter_pm, limiter_rise_shunt and clamp_cold_settle. It misses clamp at every corner (1.358, 1.620 and 1.458 V at tt, ss_cold and ff_hot), which the first cut met, as well as clamp_gap, clamp_fast and limiter_settle, and at ss_cold the settle bench found the rail held at 0.618 and 0.810 V (-8 and +5 dBm). These stand in signoff/pending with their figures. The drawn core still carries the first cut's limiter.
 
 ## Layout
 
