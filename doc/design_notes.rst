@@ -160,7 +160,7 @@ What is not met yet, and why:
 
 - **Slew at c1.** The cell's differential current is small. A few tens of millivolts above the trip point it is some tens of nanoamperes, because the tail current grows only by the step over R2. By our estimate c1 has to move some 0.4 V against c_track and c_miller before the shunt conducts milliamperes, which takes about a microsecond. The +5 dBm cold start into 200 pF rises at about 1 V/us, near the rate where c_tail trips the cell, so the rail overshoots before the loop catches it, and in a gap at +5 dBm about 1 mA leaves 200 pF at 5 V/us until c1 has moved back.
 - **Early trip into 10 pF.** The same rate term trips the cell during the +5 dBm cold start into 10 pF, and the shunt then holds the rail near 1.2 V while the rectifier's current rises.
-- **Hold-down at ss_cold.** In the settle bench at ss_cold the rail, preset at 1.24 V, stood at 0.580 V before the step and at 0.618 V to the end of the 8 us run with 44 uA in the shunt at -8 dBm, and at 0.757 and 0.810 V with 300 uA at +5 dBm. Neither the clamp bench's cold start nor rise showed it at ss_cold, and the settle bench starts from an operating point at 1.24 V, just above the knee there (1.235 V). The inner nodes were not saved in that run. At that rail the tap sits near 0.53 V, where the cell is nearly off, so the likely cause is that nothing pulls c1 back to sense and the gain stage keeps the shunt on. The settle bench now refuses a rail that settles below 1.15 V. A weak path from sense to c1 that the cell overrides is the next thing to try.
+- **Hold-down at ss_cold.** In the settle bench at ss_cold the rail, preset at 1.24 V, stood at 0.580 V before the step and at 0.618 V to the end of the 8 us run with 44 uA in the shunt at -8 dBm, and at 0.757 and 0.810 V with 300 uA at +5 dBm. Neither the clamp bench's cold start nor rise showed it at ss_cold, and the settle bench starts from an operating point at 1.24 V, just above the knee there (1.235 V). The inner nodes were not saved in that run. At that rail the tap sits near 0.53 V, where the cell is nearly off, so the likely cause is that nothing pulls c1 back to sense and the gain stage keeps the shunt on. The settle bench now refuses a rail that settles below 1.15 V. A weak path from sense to c1 that the cell overrides is the next thing to try. In one scratch run (a copy of that settle run with 30 MOhm of rhigh from sense to c1) the rail was no longer held down, but it stood at 1.488 V before the step and was still falling through 1.358 V at the end, with 24 uA in the shunt, and the scratch DC deck put the knee 45 mV higher (1.290 V at tt), because c1 sits about 0.5 V below sense at the knee. It is not in the design.
 - **Settling.** At +5 dBm the rail settles within 2 mV, but at -8 dBm it still stands 2.95 mV above its final value 2 us after the step. The shunt carries only 27 uA there, where the loop is slowest.
 
 Arrangements tried on the way, in scratch decks at tt unless a corner is named. The DC deck swept the limiter alone as limdc does, and the mismatch runs drew 20 seeds at each temperature. Three quick proxies stood in for the RF benches: a ramp of the rail through 20 Ohm at 0.15, 1 and 10 V/us (largest shunt current below 1.15 V), a step of a current source on the rail from 60 to 120 uA and from 0.6 to 1.2 mA with 10 and 200 pF (distance from the final rail 2 us after the step), and a 1.2 mA source into 200 pF from 0 V with a 2 us gap (highest rail, lowest rail in the gap).
