@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 # Magic writes the core's GDS; the cells that it generates stay in build/layout.
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice
+layout: build/layout/rectifier_core.gds build/layout/rectifier_core.spice build/layout/rectifier_core_extracted.spice
 
 build/layout/rectifier_core.gds: layout/rectifier_core.tcl
 	@mkdir -p build/layout
@@ -43,6 +43,12 @@ layout-png: build/layout/rectifier_core.gds
 build/layout/rectifier_core.spice: build/xschem/rectifier.spice build/xschem/limiter.spice spice/rectifier_core.spice
 	@mkdir -p build/layout
 	cat $^ | grep -v cparasitic | grep -v -i '^xdwell_' | sed '/^\.subckt nwell_diode/,/^\.ends nwell_diode/d' > $@
+
+# The extracted core that signoff simulates: Magic's capacitance extraction of the drawn core, with the NWell
+# capacitance of the rectifier's wells from the schematic, which that extraction does not carry.
+build/layout/rectifier_core_extracted.spice: build/layout/rectifier_core.gds build/layout/rectifier_core.spice build/xschem/rectifier.spice
+	signoff extract signoff/rectifier_core.toml rectifier_core -D own_extraction=
+	$(PYTHON) -m heron_wake.wells build/extracted/rectifier_core.spice build/xschem/rectifier.spice $@
 
 # LOGIC
 rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.so

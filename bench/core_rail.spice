@@ -12,6 +12,12 @@ xcore rf_p rf_n vrail vrail 0 0 rectifier_core
 rload vrail 0 100k
 chold vrail 0 10p
 .ic v(vrail)=1.0
+* The thick-oxide switches' gates start off (gp on the rail, gn on vss), as in the sensitivity bench; left to
+* the operating point they started half on and the rail fell to 0.28 V. The extracted netlist is flat, so its
+* nets are named xrectifier_gp_p and so on.
+.ic v(xcore.xrectifier_gp_p)=1.0 v(xcore.xrectifier_gp_n)=1.0 v(xcore.xrectifier_gn_p)=0 v(xcore.xrectifier_gn_n)=0
+.nodeset v(xcore.xrectifier_xp)=1.0 v(xcore.xrectifier_xn)=1.0 v(xcore.xrectifier_gp_stack_p)=0.5
++ v(xcore.xrectifier_gp_stack_n)=0.5 v(xcore.xrectifier_gn_stack_p)=0 v(xcore.xrectifier_gn_stack_n)=0
 .option rshunt=1e12
 
 .include ../spice/rectifier_core.spice

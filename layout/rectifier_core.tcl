@@ -47,15 +47,15 @@ proc place {name generator cx cy flip args} {
 
 # DRAWING
 # Coordinates are in um with x = 0 on the differential axis. r paints a rectangle in the current half's
-# coordinates (x mirrored by ::side_sign), square one centred on (x, y), and stack one cut of each via
-# from layer to layer with its landing pads.
+# coordinates (x mirrored by ::side_sign), square one centred on (x, y), stack one cut of each via from
+# layer to layer with its landing pads, and pad2 a Metal2 landing with a Via2 on a device's 0.2 um strip.
 
 set side_sign 1
 
 proc r {layer x0 y0 x1 y1} {
     set a [expr {$::side_sign * $x0}]
     set b [expr {$::side_sign * $x1}]
-    box [expr {min($a, $b)}]um ${y0}um [expr {max($a, $b)}]um ${y1}um
+    box [expr {min($a, $b)}]um [expr {min($y0, $y1)}]um [expr {max($a, $b)}]um [expr {max($y0, $y1)}]um
     paint $layer
 }
 
@@ -80,338 +80,410 @@ proc stack {x y from to {first_pad 1}} {
     }
 }
 
+proc pad2 {x y} {
+    square metal2 $x $y 0.3
+    square via2 $x $y 0.2
+    square metal3 $x $y 0.4
+}
+
+# A row of cuts between two layers along a wide line, 0.42 um apart, for the shunt's current.
+proc cuts {via x0 x1 y} {
+    for {set x $x0} {$x <= $x1 + 1e-6} {set x [expr {$x + 0.42}]} {
+        square $via $x $y 0.2
+    }
+}
+
+# The gate of a diode-connected thick-oxide NMOS of 1.33 um (centred on cx, cy) tied to its drain.
+proc diode_tie {cx cy} {
+    r metal2 [expr {$cx - 0.59}] [expr {$cy + 0.5}] [expr {$cx - 0.39}] [expr {$cy + 1.03}]
+    r metal2 [expr {$cx - 0.59}] [expr {$cy + 0.74}] [expr {$cx + 0.1}] [expr {$cy + 1.03}]
+}
+
+# RECTIFIER HALF
 proc half {side} {
     # The rf_n pin carries the p half's gate capacitors, so the p devices sit at x > 0 beside them, and the
     # coupling capacitor on that side is c_couple_n. Only xp and xn cross the axis.
     set s [expr {$side eq "p" ? 1 : -1}]
     set pin [expr {$side eq "p" ? "n" : "p"}]
     set flip [expr {$side eq "n"}]
-    # both gate contacts stay: without the bottom one the guard ring's pSD crowds the gate
-    set nmos {nf 1 m 1 guard 1}
-    set pmos {nf 1 m 1 guard 1}
+    set unflip [expr {$side eq "p"}]
+    set ring {nf 1 m 1 guard 1}
 
-    # switches and bias diodes
-    place mp_switch_$side sg13_lv_pmos [expr {$s * 6}] 16 $flip w 3 l 0.13 {*}$pmos
-    place mn_switch_$side sg13_lv_nmos [expr {$s * 6}] 8 $flip w 2 l 0.13 {*}$nmos
-    place mn_feedback_gp_$side sg13_hv_nmos [expr {$s * 10}] 16 $flip w 1 l 0.45 {*}$nmos
-    place mn_feedback_gn_$side sg13_hv_nmos [expr {$s * 10}] 8 $flip w 1 l 0.45 {*}$nmos
-    place mp_feedforward_gp_$side sg13_lv_pmos [expr {$s * 7}] 22 $flip w 0.3 l 4 {*}$pmos
-    place mp_feedforward_gn_$side sg13_lv_pmos [expr {$s * 7}] 3 $flip w 0.3 l 4 {*}$pmos
+    # switches, feedback stacks and feedforward diodes
+    place mp_switch_$side sg13_hv_pmos [expr {$s * 6}] 18.5 $flip w 6 l 0.5 {*}$ring
+    place mn_switch_$side sg13_hv_nmos [expr {$s * 6}] 8.5 $flip w 4 l 0.6 {*}$ring
+    place mn_feedback_gp_upper_$side sg13_hv_nmos [expr {$s * 10.5}] 20.8 $flip w 1.33 l 0.6 {*}$ring
+    place mn_feedback_gp_lower_$side sg13_hv_nmos [expr {$s * 10.5}] 17.1 $flip w 1.33 l 0.6 {*}$ring
+    place mn_feedback_gn_upper_$side sg13_hv_nmos [expr {$s * 10.5}] 10.3 $flip w 1.33 l 0.6 {*}$ring
+    place mn_feedback_gn_lower_$side sg13_hv_nmos [expr {$s * 10.5}] 6.6 $flip w 1.33 l 0.6 {*}$ring
+    place mp_feedforward_gp_$side sg13_lv_pmos [expr {$s * 7.5}] 26.0 $flip w 0.3 l 4 {*}$ring
+    # drawn the other way round, so that its drain faces the gn stack and its source the pin plane
+    place mp_feedforward_gn_$side sg13_lv_pmos [expr {$s * 7.5}] 2.4 $unflip w 0.3 l 4 {*}$ring
 
     # capacitors on the pin of this side
-    place c_gate_gp_$side cap_cmim [expr {$s * 20}] 17 $flip w 6 l 6
-    place c_gate_gn_$side cap_cmim [expr {$s * 20}] 7 $flip w 6 l 6
-    place c_couple_$pin cap_cmim [expr {$s * 36}] 12 $flip w 18.3 l 18.3
+    place c_gate_gp_$side cap_cmim [expr {$s * 19}] 19.5 $flip w 8.5 l 8.5
+    place c_gate_gn_$side cap_cmim [expr {$s * 19}] 8.0 $flip w 8.5 l 8.5
+    place c_couple_$pin cap_cmim [expr {$s * 36}] 13.75 $flip w 18.3 l 18.3
 
     # WIRING
-    # Nets of the p half, drawn at x > 0 and mirrored for the n half: gp and gn come down from their
-    # capacitors' top plates on TopMetal1, the switches' drains rise to the other side's coupling net,
-    # and the feedforward diode of gp joins this side's coupling net.
+    # Nets of the p half, drawn at x > 0 and mirrored for the n half.
     set ::side_sign $s
-    if {$side eq "p"} { set own_bus 24.9; set other_bus 28.4 } else { set own_bus 28.4; set other_bus 24.9 }
+    if {$side eq "p"} { set own_bus 26.15; set other_bus 29.55 } else { set own_bus 29.55; set other_bus 26.15 }
 
-    # pin plane: the three bottom plates on Metal5
-    r metal5 16.4 2.25 45.75 21.75
+    # pin plane: the three bottom plates on Metal5, and the gn diode's source below them
+    r metal5 14.15 3.15 45.75 24.35
+    stack 4.9 2.4 2 5
+    r metal2 4.8 2.255 5.41 2.545
+    r metal5 4.4 1.9 15.0 2.9
+    r metal5 14.15 1.9 15.0 3.3
 
-    # gp
-    r metal6 12.2 16.1 17.3 17.9
-    stack 13.0 17.0 3 6
-    r metal3 12.8 16.8 13.2 18.65
-    r metal3 5.8 18.25 13.2 18.65
-    r metal2 5.9 17.575 6.1 18.6
-    square via2 6.0 18.4 0.2
-    square via2 10.415 16.2 0.2
-    r metal3 10.215 16.0 10.615 18.65
-    r metal2 9.09 21.855 9.7 22.145
-    r metal1 9.1 21.82 9.44 22.18
-    square via2 9.5 22.0 0.2
-    r metal3 9.3 18.25 9.7 22.2
-    r metal2 5.9 13.6 6.1 14.425
+    # vss: the NMOS switch's and the lower gn diode's sources, the switch's ring
+    r metal3 0 4.0 11.19 4.8
+    pad2 6.49 7.0
+    r metal3 6.29 4.0 6.69 7.2
+    pad2 10.99 6.3
+    r metal3 10.79 4.0 11.19 6.5
+    stack 5.2 5.93 1 3
+    r metal3 5.0 4.0 5.4 6.13
 
-    # gn
-    r metal6 12.2 6.1 17.3 7.9
-    stack 13.0 7.0 3 6
-    r metal3 12.8 6.8 13.2 10.4
-    r metal3 5.8 10.0 13.2 10.4
-    r metal2 5.9 9.075 6.1 10.5
-    square via2 6.0 10.2 0.2
-    r metal2 5.9 6.2 6.1 6.925
-    r metal2 9.485 8.4 9.685 8.865
-    r metal2 9.685 8.575 9.9 8.865
-    r metal2 9.485 7.135 9.685 7.6
-    r metal2 9.685 7.135 9.9 7.425
-    square via2 9.8 8.72 0.2
-    r metal3 9.6 8.52 10.0 10.4
-    r metal2 4.71 2.485 5.2 3.515
-    r metal1 4.3 2.9 4.72 3.1
-    square via2 8.5 3.37 0.2
-    r metal3 8.3 3.17 8.7 4.0
-    r metal3 8.3 3.6 12.0 4.0
-    r metal3 11.6 3.6 12.0 10.4
+    # vrail: the PMOS switch's source and ring, the upper gp diode
+    r metal3 0 13.0 10.5 13.8
+    stack 6.44 16.0 2 4 0
+    r metal4 6.24 13.2 6.64 22.27
+    square via3 6.44 13.4 0.2
+    stack 6.9 22.07 1 4
+    r metal4 6.24 21.87 7.1 22.27
+    diode_tie 10.5 20.8
+    r metal2 9.91 21.3 10.11 21.83
+    stack 10.01 20.5 2 4 0
+    r metal4 9.81 13.2 10.21 20.7
+    square via3 10.01 13.4 0.2
 
-    # pin plane to the feedforward diode of gn
-    r metal2 9.09 2.855 9.7 3.145
-    r metal1 9.1 2.82 9.44 3.18
-    stack 9.5 3.0 2 4 0
-    r metal4 9.3 2.8 15.9 3.2
-    stack 15.7 3.0 4 5
-    r metal5 15.2 2.5 16.5 3.5
+    # gp: the switch's gate, the lower gp diode's source, the feedforward diode's source, the capacitor's top
+    pad2 6.0 15.28
+    r metal2 5.85 14.9 6.15 15.43
+    r metal3 5.8 15.08 13.2 15.48
+    pad2 10.99 17.2
+    r metal3 10.79 15.08 11.19 17.4
+    r metal6 12.4 15.45 15.2 17.25
+    stack 13.0 16.35 3 6
+    r metal3 12.8 15.08 13.2 16.55
+    r metal2 9.59 25.855 10.3 26.145
+    pad2 10.1 26.0
+    r metal3 9.9 25.8 12.0 26.2
+    r metal3 11.6 15.08 12.0 26.2
 
-    # other side's coupling net to both switch drains
-    # Both rises run up to the higher track, so that xp and xn carry the same metal.
-    stack 5.745 16.6 2 4 0
-    stack 5.745 8.5 2 4 0
-    r metal4 5.545 7.8 5.945 28.6
-    stack 5.745 $other_bus 4 6
+    # gp_stack: the upper gp diode's source to the lower one's drain and gate
+    diode_tie 10.5 17.1
+    pad2 10.99 20.5
+    r metal3 10.79 19.0 11.19 20.7
+    r metal3 9.81 19.0 11.19 19.4
+    r metal3 9.81 17.3 10.21 19.4
+    pad2 10.01 17.5
+    r metal2 9.86 17.35 10.16 18.13
 
-    # own coupling net to the feedforward diode of gp
-    r metal2 4.71 21.485 5.2 22.515
-    r metal1 4.3 21.9 4.72 22.1
-    square via2 7.5 22.37 0.2
-    r metal3 7.3 22.17 7.7 28.6
-    stack 7.5 $own_bus 3 6
+    # gn: the switch's gate, the upper gn diode, the feedforward diode's drain, gate and well, the capacitor's top
+    pad2 6.0 10.72
+    r metal2 5.85 10.57 6.15 11.1
+    r metal3 5.8 10.52 6.2 12.0
+    r metal3 5.8 11.6 13.2 12.0
+    diode_tie 10.5 10.3
+    pad2 10.25 11.185
+    r metal3 10.05 10.985 10.45 12.0
+    r metal6 12.4 9.0 15.2 10.8
+    stack 13.0 9.9 3 6
+    r metal3 12.8 9.7 13.2 12.0
+    r metal4 12.8 2.2 13.2 10.1
+    r metal4 9.35 2.2 13.2 2.6
+    stack 9.55 2.4 2 4 0
+    r metal2 9.3 1.885 9.79 2.915
+    r metal1 9.78 2.3 10.2 2.5
 
-    # vrail
-    square via2 6.255 15.2 0.2
-    r metal3 6.055 15.0 7.1 15.4
-    r metal3 6.7 13.2 7.1 15.4
-    r metal1 6.685 14.1 7.1 14.5
-    square via1 6.9 14.3 0.2
-    r metal2 6.7 14.1 7.1 14.5
-    square via2 6.9 14.3 0.2
-    r metal2 9.485 16.4 9.685 16.865
-    r metal2 9.685 16.575 9.9 16.865
-    r metal2 9.485 13.2 9.685 15.6
-    r metal2 9.685 15.135 9.9 15.425
-    square via2 9.585 13.4 0.2
-    r metal3 0 13.2 9.885 13.6
+    # gn_stack: the upper gn diode's source to the lower one's drain and gate
+    diode_tie 10.5 6.6
+    pad2 10.99 10.3
+    r metal3 10.79 8.3 11.19 10.5
+    r metal3 9.81 8.3 11.19 8.7
+    r metal3 9.81 7.3 10.21 8.7
+    pad2 10.01 7.45
 
-    # vss
-    square via2 6.255 7.4 0.2
-    r metal3 6.055 7.2 7.1 7.6
-    r metal3 6.7 5.2 7.1 7.6
-    r metal1 6.685 6.8 7.1 7.2
-    square via1 6.9 7.0 0.2
-    r metal2 6.7 6.8 7.1 7.2
-    square via2 6.9 7.0 0.2
-    square via2 10.415 7.8 0.2
-    r metal3 10.215 5.2 10.615 8.0
-    r metal1 10.845 7.2 11.2 7.6
-    square via1 11.0 7.4 0.2
-    r metal2 10.8 7.2 11.2 7.6
-    square via2 11.0 7.4 0.2
-    r metal3 10.215 7.2 11.2 7.6
-    r metal3 0 5.2 11.2 5.6
+    # source landings of the feedforward diodes, and the gate pads that nothing else reaches
+    r metal1 9.6 25.82 9.94 26.18
+    r metal1 5.06 2.22 5.4 2.58
+    foreach y {20.8 17.1 10.3 6.6} { r metal2 10.31 [expr {$y - 1.25}] 10.69 [expr {$y - 0.74}] }
+    r metal2 5.81 5.5 6.19 6.425
+    r metal2 5.86 21.575 6.14 22.1
 
-    # mn_feedback_gp's ring reaches vss on Metal4, under the vrail track
-    stack 11.0 15.5 1 4
-    r metal4 10.8 5.2 11.2 15.7
-    stack 11.0 5.4 3 4
+    # feedforward diode of gp: drain, gate and well on this side's coupling net
+    r metal2 5.21 25.485 5.7 26.515
+    r metal1 4.8 25.9 5.22 26.1
+    pad2 5.45 26.0
+    r metal3 2.8 25.8 5.65 26.2
+    r metal3 2.8 [expr {min($own_bus, 26.0) - 0.2}] 3.2 [expr {max($own_bus, 26.0) + 0.2}]
+    stack 3.0 $own_bus 3 6
+
+    # switch drains up to the other side's coupling net
+    stack 5.56 17.0 2 4 0
+    stack 5.51 9.8 2 4 0
+    r metal4 5.31 9.6 5.71 $other_bus
+    stack 5.51 $other_bus 4 6
 }
-
 
 half p
 half n
 
-# HBT PAIR
-# q_ptat (eight emitters, the kit's PCell) with q_unit (the kit's cell) centred under its emitters, at the
-# cells' own pitch. Bases and collectors leave each device on Metal3 lines, q_ptat's emitters rise to
-# Metal5, and q_unit's collector and emitter run up and down the middle on Metal4.
-proc hbt_pair {ax ay} {
-    set ::side_sign 1
-    set py [expr {$ay + 7.11}]
-    getcell q_ptat_cell child 0 0 parent [expr {$ax - 6.475}]um ${py}um
-    getcell npn13G2 child 0 0 parent ${ax}um ${ay}um
-
-    # q_ptat: contacts along its base and collector bars, and emitter stacks clear of the middle column
-    foreach x {-6.0 -2.0 2.0 6.0} {
-        set cx [expr {$ax + $x}]
-        square via1 $cx [expr {$py - 1.14}] 0.2
-        r metal2 [expr {$cx - 0.4}] [expr {$py - 1.34}] [expr {$cx + 0.4}] [expr {$py - 1.04}]
-        square via2 $cx [expr {$py - 1.19}] 0.2
-        square via1 $cx [expr {$py + 1.24}] 0.2
-        r metal2 [expr {$cx - 0.4}] [expr {$py + 1.09}] [expr {$cx + 0.4}] [expr {$py + 1.39}]
-        square via2 $cx [expr {$py + 1.24}] 0.2
-    }
-    foreach x {-5.5 -1.5 2.5 6.0} {
-        stack [expr {$ax + $x}] $py 2 5 0
-    }
-    r metal3 [expr {$ax - 10.05}] [expr {$py - 1.34}] [expr {$ax + 10.05}] [expr {$py - 1.04}]
-    r metal3 [expr {$ax - 7.4}] [expr {$py + 1.04}] [expr {$ax + 9.2}] [expr {$py + 1.44}]
-    r metal5 [expr {$ax - 9.7}] [expr {$py - 0.3}] [expr {$ax + 6.4}] [expr {$py + 0.3}]
-    square via3 [expr {$ax + 9.0}] [expr {$py + 1.24}] 0.2
-    square via3 [expr {$ax + 9.8}] [expr {$py - 1.19}] 0.2
-
-    # q_unit: base to the sense line, collector up and emitter down the middle
-    square via1 $ax [expr {$ay - 1.14}] 0.2
-    r metal2 [expr {$ax - 0.4}] [expr {$ay - 1.34}] [expr {$ax + 0.4}] [expr {$ay - 1.04}]
-    square via2 $ax [expr {$ay - 1.19}] 0.2
-    r metal3 [expr {$ax - 0.4}] [expr {$ay - 1.34}] [expr {$ax + 10.05}] [expr {$ay - 1.04}]
-    square via3 [expr {$ax + 9.8}] [expr {$ay - 1.19}] 0.2
-    square via1 $ax [expr {$ay + 1.13}] 0.2
-    r metal2 [expr {$ax - 0.4}] [expr {$ay + 1.03}] [expr {$ax + 0.4}] [expr {$ay + 1.33}]
-    square via2 $ax [expr {$ay + 1.18}] 0.2
-    r metal3 [expr {$ax - 0.4}] [expr {$ay + 1.03}] [expr {$ax + 0.9}] [expr {$ay + 1.33}]
-    square via3 [expr {$ax + 0.6}] [expr {$ay + 1.18}] 0.2
-    r metal4 [expr {$ax + 0.4}] [expr {$ay + 0.98}] [expr {$ax + 0.8}] [expr {$ay + 3.6}]
-    stack [expr {$ax + 0.5}] $ay 2 4 0
-    r metal4 [expr {$ax + 0.3}] [expr {$ay - 8.5}] [expr {$ax + 0.7}] [expr {$ay + 0.2}]
-
-    # columns: c2 and sense on Metal4 at the right, ne2 on Metal5 at the left
-    r metal4 [expr {$ax + 8.8}] [expr {$ay + 5.2}] [expr {$ax + 9.2}] [expr {$py + 1.44}]
-    r metal4 [expr {$ax + 9.6}] [expr {$ay - 1.39}] [expr {$ax + 10.0}] [expr {$py + 1.4}]
-    r metal5 [expr {$ax - 9.7}] [expr {$ay - 8.5}] [expr {$ax - 9.1}] [expr {$py + 0.3}]
-}
-
-hbt_pair 0 -12
-
-# LIMITER
-# Below the rectifier: the HBT pair in the middle, the mirror, gain stage and shunt at its right, the small
-# capacitors and c_bypass at its left. vss and vrail reach the rectifier's tracks on Metal4.
-proc limiter {} {
-    set ::side_sign 1
-    set pmos {nf 1 m 1 guard 1}
-    set nmos {nf 1 m 1 guard 1}
-    place mp_diode sg13_lv_pmos 18 -4.5 0 w 1 l 4 {*}$pmos
-    place mp_mirror sg13_lv_pmos 18 -8.5 0 w 1 l 4 {*}$pmos
-    place mp_gain sg13_lv_pmos 25 -6 0 w 4 l 1 {*}$pmos
-    # mn_gain has no ring and no vias on its contacts: at w = 0.15 um the generator's own contacts crowd the gate straps
-    place mn_gain sg13_lv_nmos 19 -13 0 w 0.15 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0
-    place mn_shunt sg13_lv_nmos 28 -15 0 w 4 l 0.13 {*}$nmos
-    place c_track cap_cmim -14 -4.5 0 w 4 l 4
-    place c_miller cap_cmim -14 -11 0 w 4 l 4
-    place c_bypass cap_cmim -29 -12 0 w 20 l 20
-
-    # sense: sources and rings of the PMOS, c_track's bottom plate, the bank's bases
-    r metal1 20.3 -4.6 20.7 -4.4
-    r metal1 20.3 -8.6 20.7 -8.4
-    r metal1 25.8 -6.1 26.2 -5.9
-    square via2 20.19 -4.5 0.2
-    square metal3 20.19 -4.5 0.4
-    square via2 20.19 -8.5 0.2
-    square metal3 20.19 -8.5 0.4
-    r metal3 20.0 -4.7 22.2 -4.3
-    r metal3 20.0 -8.7 22.2 -8.3
-    r metal3 21.8 -8.7 22.2 -3.5
-    stack 23.75 -6.0 1 3
-    r metal3 21.8 -6.2 23.95 -5.8
-    stack 9.8 -3.7 3 4
-    r metal3 9.6 -3.9 22.2 -3.5
-    r metal4 9.6 -3.7 10.0 -0.2
-    r metal4 -14.2 -0.6 10.0 -0.2
-    r metal5 -14.5 -1.9 -13.5 -0.1
-    square via4 -14.0 -0.4 0.2
-
-    # c2: the diode's drain and both gate straps, the mirror's gate, the bank's PTAT collectors
-    r metal2 15.71 -5.365 16.2 -3.635
-    square via2 18.0 -5.22 0.2
-    square via2 18.0 -7.78 0.2
-    r metal3 17.8 -7.98 18.2 -5.02
-    stack 9.0 -6.8 3 4
-    r metal3 8.8 -7.0 18.2 -6.6
-
-    # c1: the mirror's drain, the gain stage's gates, c_track's top and c_miller's bottom plate
-    stack 0.6 -8.4 3 4
-    r metal3 -12.9 -8.6 16.01 -8.2
-    stack 15.81 -8.5 2 4 0
-    r metal4 15.61 -11.0 16.01 -8.3
-    square via2 25.0 -8.22 0.2
-    stack 25.0 -8.22 3 4
-    r metal4 24.8 -11.0 25.2 -8.0
-    square via2 15.0 -12.7 0.2
-    stack 15.0 -12.7 3 4
-    r metal4 14.8 -11.0 15.2 -12.5
-    r metal4 14.8 -11.0 25.2 -10.6
-    stack -12.5 -8.4 3 5
-    r metal5 -13.0 -8.9 -12.0 -8.2
-    r metal6 -14.0 -5.35 -9.75 -3.65
-    stack -10.6 -4.5 3 6
-    r metal3 -10.8 -8.6 -10.4 -4.3
-
-    # gate: the gain stage's drains, c_miller's top plate, the shunt's gate
-    square via2 24.31 -4.5 0.2
-    r metal3 24.11 -4.7 27.2 -4.3
-    r metal3 26.8 -15.6 27.2 -4.3
-    r metal2 27.9 -12.925 28.1 -12.2
-    square via2 28.0 -12.45 0.2
-    r metal3 26.8 -12.65 28.2 -12.25
-    r metal1 12.4 -13.08 13.91 -12.92
-    stack 12.6 -13.0 1 3
-    r metal3 12.4 -15.6 12.8 -12.8
-    r metal3 -10.8 -15.6 27.2 -15.2
-    r metal6 -14.0 -11.85 -9.75 -10.15
-    stack -10.6 -11.0 3 6
-    r metal3 -10.8 -15.6 -10.4 -10.8
-
-    # vss: the NMOS sources and rings, up to the rectifier's vss track
-    r metal1 24.09 -13.08 27.2 -12.92
-    r metal2 27.9 -17.9 28.1 -17.075
-    r metal1 28.35 -15.1 28.7 -14.9
-    stack 28.8 -14.0 1 4
-    r metal4 28.6 -14.2 29.0 1.0
-    r metal4 -2.9 0.6 29.0 1.0
-    r metal4 -2.9 0.6 -2.5 5.6
-    stack -2.7 5.4 3 4
-
-    # vrail: the shunt's drain up to the rectifier's vrail track
-    stack 27.745 -15.0 2 4 0
-    r metal4 27.545 -15.2 30.0 -14.8
-    r metal4 29.6 -15.2 30.0 1.7
-    r metal4 2.5 1.3 30.0 1.7
-    r metal4 2.5 1.3 2.9 13.6
-    stack 2.7 13.4 3 4
-
-    # ne and ne2 to c_bypass, under the bank
-    r metal4 0.3 -23.2 0.7 -20.0
-    r metal4 -18.9 -23.2 0.7 -22.8
-    r metal5 -19.0 -23.3 -18.4 -22.6
-    square via4 -18.7 -23.0 0.2
-    r metal5 -9.7 -24.5 -9.1 -20.0
-    r metal5 -21.0 -24.5 -9.1 -23.9
-    stack -20.5 -24.2 5 6
-    r metal6 -21.35 -25.05 -19.65 -21.0
-
-    # resistors below, their terminals on top
-    foreach {name x y} {r_ptat_ppd -46 -98.94 r_ptat_high -31 -100.87 r_tail -22 -90} {
-        getcell $name child 0 0 parent ${x}um ${y}um
-        upsidedown
-        select clear
-    }
-
-    # ne2p: the PTAT resistor's two parts
-    stack -45.75 -31.065 1 2
-    stack -30.75 -31.015 1 2
-    r metal2 -45.95 -31.265 -45.55 -28.9
-    r metal2 -30.95 -31.215 -30.55 -28.9
-    r metal2 -45.95 -29.3 -30.55 -28.9
-
-    # ne2 and ne to the bank's nets
-    stack -32.83 -30.965 1 5
-    r metal5 -33.13 -31.265 -32.53 -23.9
-    r metal5 -33.13 -24.5 -21.0 -23.9
-    stack -24.63 -30.965 1 4
-    stack -21.75 -31.065 1 4
-    r metal4 -24.83 -31.165 -24.43 -22.8
-    r metal4 -21.95 -31.265 -21.55 -22.8
-    r metal4 -24.83 -23.2 -18.9 -22.8
-
-    # the tail resistor's foot to vss, under the vrail riser on Metal3
-    stack 45.57 -30.965 1 4
-    r metal4 45.37 -31.165 45.77 1.0
-    stack 28.8 0.8 3 4
-    r metal3 28.6 0.6 31.2 1.0
-    stack 31.0 0.8 3 4
-    r metal4 30.8 0.6 45.77 1.0
-}
-limiter
-
 # COUPLING NETS ACROSS THE AXIS
 # xn runs from c_couple_n's top plate over to the n switches' drains, and xp one track higher the other way.
 set side_sign 1
-r metal6 35 20.9 37 29.25
-r metal6 -6.7 24.05 37 25.75
-r metal6 -37 20.9 -35 29.25
-r metal6 -37 27.55 6.7 29.25
+r metal6 35 22.0 37 27.0
+r metal6 -6.7 25.3 37 27.0
+r metal6 -37 22.0 -35 30.4
+r metal6 -37 28.7 6.7 30.4
+
+# LIMITER
+set side_sign 1
+
+proc place_turned {name generator cx cy args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    clockwise 90
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$cx - ($x1 - $x0) / 2.0}]um [expr {$cy - ($y1 - $y0) / 2.0}]um
+    select clear
+}
+
+# shunt across the axis, gain stage and the small capacitors
+place_turned mn_shunt sg13_lv_nmos 0 -7.0 w 4 l 0.13 nf 1 m 1 guard 1
+place mp_gain sg13_lv_pmos 6.5 -8.5 0 w 4 l 1 nf 1 m 1 guard 1
+place mn_gain sg13_lv_nmos 9.5 -13.5 0 w 0.15 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0
+place c_track cap_cmim -9 -9.5 0 w 4 l 4
+place c_miller cap_cmim 13 -9.5 0 w 4 l 4
+
+# mirror: a dummy at each end of mp_diode and mp_mirror in one well
+foreach {index name} {0 mp_dummy_left 1 mp_diode 2 mp_mirror 3 mp_dummy_right} {
+    place $name sg13_lv_pmos [expr {-8.7 + 5.8 * $index}] -19.0 [expr {$index >= 2}] w 1 l 4 nf 1 m 1 guard 0
+}
+
+# HBT ARRAY
+# Rows from the top, each centred; U is a unit device (c1, ne) and R a ratio device (c2, ne2), all bases on
+# one net. In each
+# row the bases run on Metal2, c1 on Metal3, c2 and ne on Metal4 and ne2 on Metal5; the rows meet in
+# columns at the left (tap, c1, c2) and at the right (ne, ne2). Each cell's origin is its first emitter,
+# 3.35 um from its left edge.
+array set hbt_cell {U npn13G2 R q_ptat_cell}
+array set hbt_width {U 6.7 R 19.65}
+
+proc hbt_array {x0 y0 rows} {
+    set pitch_y 7.11
+    set width 0
+    foreach kind [lindex $rows 0] { set width [expr {$width + $::hbt_width($kind)}] }
+    set left $x0
+    set right [expr {$x0 + $width}]
+    set row 0
+    foreach pattern $rows {
+        set y [expr {$y0 - $row * $pitch_y}]
+        set row_width 0
+        foreach kind $pattern { set row_width [expr {$row_width + $::hbt_width($kind)}] }
+        set edge [expr {$x0 + ($width - $row_width) / 2.0}]
+        foreach kind $pattern {
+            set x [expr {$edge + 3.35}]
+            set edge [expr {$edge + $::hbt_width($kind)}]
+            getcell $::hbt_cell($kind) child 0 0 parent ${x}um ${y}um
+            square via1 $x [expr {$y - 1.14}] 0.2
+            square via1 $x [expr {$y + 1.13}] 0.2
+            r metal2 [expr {$x - 0.4}] [expr {$y + 1.03}] [expr {$x + 0.4}] [expr {$y + 1.33}]
+            square via2 $x [expr {$y + 1.18}] 0.2
+            square metal3 $x [expr {$y + 1.18}] 0.4
+            stack $x $y 2 4 0
+            if {$kind eq "U"} {
+                r metal3 [expr {$x - 0.2}] [expr {$y + 1.0}] [expr {$x + 0.2}] [expr {$y + 2.5}]
+                r metal4 [expr {$x - 0.2}] [expr {$y - 2.5}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            } else {
+                square via3 $x [expr {$y + 1.18}] 0.2
+                r metal4 [expr {$x - 0.2}] [expr {$y + 0.98}] [expr {$x + 0.2}] [expr {$y + 3.3}]
+                stack $x $y 4 5 0
+                r metal5 [expr {$x - 0.2}] [expr {$y - 3.3}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+        r metal2 [expr {$left - 3.0}] [expr {$y - 1.34}] $right [expr {$y - 1.04}]
+        r metal3 [expr {$left - 2.0}] [expr {$y + 2.1}] $right [expr {$y + 2.5}]
+        r metal4 [expr {$left - 1.0}] [expr {$y + 2.9}] $right [expr {$y + 3.3}]
+        r metal4 $left [expr {$y - 2.5}] [expr {$right + 1.0}] [expr {$y - 2.1}]
+        r metal5 $left [expr {$y - 3.3}] [expr {$right + 2.0}] [expr {$y - 2.9}]
+        incr row
+    }
+    set top [expr {$y0 + 3.3}]
+    set bottom [expr {$y0 - ($row - 1) * $pitch_y - 3.3}]
+    r metal2 [expr {$left - 3.0}] $bottom [expr {$left - 2.6}] $top
+    r metal3 [expr {$left - 2.0}] $bottom [expr {$left - 1.6}] $top
+    r metal4 [expr {$left - 1.0}] $bottom [expr {$left - 0.6}] $top
+    r metal4 [expr {$right + 0.6}] $bottom [expr {$right + 1.0}] $top
+    r metal5 [expr {$right + 1.6}] $bottom [expr {$right + 2.0}] $top
+}
+
+# q_ptat's eight emitters with q_unit centred under them
+hbt_array -9.825 -28.5 {{R} {U}}
+
+# RESISTORS
+foreach {name x y} {r_ptat_ppd -46 -113.94 r_ptat_high -31 -115.87 r_tail -22 -105} {
+    getcell $name child 0 0 parent ${x}um ${y}um
+    upsidedown
+    select clear
+}
+place c_bypass cap_cmim 25 -32 0 w 20 l 20
+
+# BAND ON VRAIL
+# An NWell strip tied to vrail between the rectifier and the limiter collects what the rectifier's wells and
+# PMOS drains inject into the substrate before it reaches the HBTs.
+r nwell -44.0 -3.4 44.0 -1.0
+r nsd -43.4 -2.6 43.4 -1.8
+r nsc -43.2 -2.4 43.2 -2.0
+r metal1 -43.4 -2.6 43.4 -1.8
+stack 1.4 -2.2 1 4
+
+# SHUNT
+# vrail from the drain straight up the axis on Metal4 and Metal5 to the rectifier's vrail track, and the
+# source down to the shunt port, both 3.6 um wide with rows of cuts for milliamperes.
+r metal2 -1.8 -6.845 1.8 -6.45
+cuts via2 -1.47 1.47 -6.65
+r metal3 -1.8 -6.8 1.8 -5.4
+r metal4 -1.8 -6.8 1.8 13.8
+r metal5 -1.8 -6.8 1.8 13.8
+foreach y {-6.4 -5.9} { cuts via3 -1.47 1.47 $y; cuts via4 -1.47 1.47 $y }
+foreach y {13.15 13.65} { cuts via3 -1.47 1.47 $y; cuts via4 -1.47 1.47 $y }
+r metal2 -1.8 -7.55 1.8 -7.155
+cuts via2 -1.47 1.47 -7.35
+r metal3 -1.8 -9.5 1.8 -7.2
+r metal4 -1.8 -9.8 1.8 -7.4
+foreach y {-8.0 -8.5 -9.0} { cuts via3 -1.47 1.47 $y }
+
+# gate: the shunt's gate, the gain stage's drains, c_miller's top plate
+r metal2 2.075 -7.15 2.75 -6.85
+r metal2 -2.75 -7.15 -2.075 -6.85
+square via2 2.45 -7.0 0.2
+r metal3 2.25 -7.2 13.2 -6.8
+pad2 5.81 -7.0
+r metal1 3.7 -13.58 4.41 -13.42
+stack 3.6 -13.5 1 3
+r metal3 3.4 -13.7 3.8 -6.8
+r metal3 12.8 -7.2 13.2 -5.4
+stack 13.0 -5.6 3 6
+r metal6 12.15 -7.9 13.85 -5.6
+
+# c1: the gain stage's gates, c_miller's bottom and c_track's top plate, the mirror's output, q_unit's collector
+pad2 6.5 -10.72
+r metal3 6.3 -13.19 6.7 -10.52
+r metal3 6.3 -10.92 10.2 -10.52
+pad2 6.5 -13.19
+stack 10.0 -10.72 3 5
+r metal5 9.5 -11.22 10.9 -10.22
+square via3 6.5 -10.72 0.2
+r metal4 -0.2 -10.92 6.7 -10.52
+stack 0 -10.72 4 6
+r metal6 -7.4 -11.3 0.85 -9.6
+r metal4 -0.2 -22.2 0.2 -10.52
+
+# sense: the gain stage's source and ring, c_track's bottom plate, and a bus on Metal5 to the mirror's well
+# and the HBTs' bases
+stack 7.19 -9.9 2 5 0
+r metal1 7.3 -8.6 7.78 -8.4
+r metal5 6.69 -17.8 7.69 -9.4
+r metal5 -10.0 -17.8 -8.0 -12.0
+r metal5 -45.0 -17.8 7.69 -16.8
+
+# general vss: the gain stage's source and the shunt's ring, up the axis on Metal3 to the vss track
+r metal1 14.59 -13.58 15.3 -13.42
+stack 15.4 -13.5 1 2
+r metal2 15.2 -13.7 15.6 -4.6
+square via2 15.4 -4.8 0.2
+r metal3 0.4 -5.0 15.6 -4.6
+r metal3 0.4 -5.0 0.8 4.4
+stack 2.54 -7.6 1 2
+r metal2 2.34 -7.8 3.4 -7.4
+r metal2 3.0 -7.8 3.4 -4.6
+square via2 3.2 -4.8 0.2
+
+# MIRROR WIRING
+# the shared well and its tap on sense
+r nwell -12.5 -20.6 12.5 -16.4
+r nsd -11.5 -17.4 11.5 -16.9
+r nsc -11.3 -17.3 11.3 -17.0
+r metal1 -11.5 -17.4 11.5 -16.9
+foreach x {-4.0 4.0} { stack $x -17.15 1 5 }
+
+# dummies: every terminal on the tap
+foreach cx {-8.7 8.7} {
+    r metal2 [expr {$cx - 2.29}] -18.9 [expr {$cx + 2.29}] -18.135
+    r metal2 [expr {$cx - 0.15}] -18.9 [expr {$cx + 0.15}] -17.0
+    square via1 $cx -17.15 0.2
+}
+
+# both sources on sense
+r metal2 -0.75 -19.0 0.75 -18.8
+pad2 0 -18.9
+r metal3 -0.2 -19.1 0.2 -17.0
+stack 0 -17.15 1 3
+
+# c2 on both gates, mp_diode's drain tied to its gate
+pad2 -2.9 -19.72
+pad2 2.9 -19.72
+r metal3 -3.1 -19.92 3.1 -19.52
+r metal2 -5.19 -18.6 -4.7 -18.135
+
+# drains down to c1 and c2 on Metal4
+pad2 -5.09 -19.2
+r metal3 -5.29 -23.0 -4.89 -19.0
+square via3 -5.09 -22.8 0.2
+pad2 5.09 -19.2
+r metal3 4.89 -22.2 5.29 -19.0
+square via3 5.09 -22.0 0.2
+r metal4 -11.825 -22.2 5.29 -21.8
+r metal4 -10.825 -23.0 -4.89 -22.6
+
+# the HBTs' columns up to the lines and the bus
+square via3 -11.625 -22.0 0.2
+r metal3 -11.825 -25.2 -11.425 -21.8
+r metal4 -10.825 -25.2 -10.425 -22.6
+r metal2 -12.825 -25.2 -12.425 -17.1
+stack -12.625 -17.3 2 5
+
+# BROKAW CELL
+# ne2: q_ptat's emitters, c_bypass's top plate and the rppd end of R1
+r metal5 11.425 -30.5 13.5 -29.5
+stack 13.0 -30.0 5 6
+r metal6 12.15 -30.85 15.6 -29.15
+r metal5 11.425 -44.5 11.825 -38.9
+r metal5 -33.33 -44.5 11.825 -44.1
+stack -32.83 -45.965 1 5
+r metal5 -33.33 -45.965 -32.33 -44.1
+
+# ne: q_unit's emitter, c_bypass's bottom plate, the rhigh end of R1 and the top of r_tail
+r metal4 10.425 -40.2 15.2 -39.8
+stack 15.0 -40.0 4 5
+r metal4 10.425 -43.7 10.825 -38.9
+r metal4 -24.83 -43.7 10.825 -43.3
+stack -24.63 -45.965 1 4
+r metal4 -24.83 -45.965 -24.43 -43.3
+stack -21.75 -46.065 1 4
+r metal4 -21.95 -46.065 -21.55 -43.3
+
+# ne2p: the two parts of R1
+stack -45.75 -46.065 1 2
+stack -30.75 -46.015 1 2
+r metal2 -45.95 -46.265 -45.55 -43.9
+r metal2 -30.95 -46.215 -30.55 -43.9
+r metal2 -45.95 -44.3 -30.55 -43.9
+
+# BROKAW GROUND
+# r_tail's foot on a line of its own up the right side, along under the band and up the axis to the vss
+# track beside the pin.
+stack 45.57 -45.965 1 2
+r metal2 44.0 -46.165 45.77 -45.765
+r metal2 44.0 -46.165 44.4 -3.8
+r metal2 -0.8 -4.2 44.4 -3.8
+r metal2 -0.8 -4.2 -0.4 4.6
+square via2 -0.6 4.4 0.2
 
 # PORTS
 proc pin {name layer x y} {
@@ -422,8 +494,9 @@ proc pin {name layer x y} {
 pin rf_p metal5 -45 12
 pin rf_n metal5 45 12
 pin vrail metal3 0 13.4
-pin vss metal3 0 5.4
-pin sense metal4 5 -0.4
+pin vss metal3 0 4.4
+pin sense metal5 -44.5 -17.3
+pin shunt metal4 0 -8.8
 
 # OUTPUT
 select top cell

@@ -98,3 +98,14 @@ T {Metal5 bottom plate of c_bypass} 780 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=w_vrail model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l51 lab=vrail}
 C {lab_pin.sym} 1000 630 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=mp_dummy_left l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -280 0 1 {name=l53 lab=sense}
+C {lab_pin.sym} 680 -250 0 0 {name=l54 lab=sense}
+C {lab_pin.sym} 720 -220 0 1 {name=l55 lab=sense}
+C {lab_pin.sym} 720 -250 0 1 {name=l56 lab=sense}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=mp_dummy_right l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 1 {name=l57 lab=sense}
+C {lab_pin.sym} 680 -400 0 0 {name=l58 lab=sense}
+C {lab_pin.sym} 720 -370 0 1 {name=l59 lab=sense}
+C {lab_pin.sym} 720 -400 0 1 {name=l60 lab=sense}
+T {mirror dummies, one at each end of the pair in its well; every terminal on sense} 640 -200 0 0 0.15 0.15 {}
