@@ -41,6 +41,11 @@ rload load 0 100k
 vam_hold vrail hold 0
 chold hold 0 10p
 .ic v(vrail)=0.26
+* The thick-oxide switches' gates start off and their floating nodes get starting guesses, as in sens; without
+* them the operating point failed at ss_cold.
+.ic v(xrectifier.gp_p)=0.26 v(xrectifier.gp_n)=0.26 v(xrectifier.gn_p)=0 v(xrectifier.gn_n)=0
+.nodeset v(xrectifier.xp)=0.26 v(xrectifier.xn)=0.26 v(xrectifier.gp_stack_p)=0.13 v(xrectifier.gp_stack_n)=0.13
++ v(xrectifier.gn_stack_p)=0 v(xrectifier.gn_stack_n)=0
 * At ss_cold the operating point with the rail held failed gmin and source stepping, because the idle switch
 * nodes float between two off switches, and the run then started from a rail near 0 V. 1 TOhm from every node
 * (about 1 pA each) lets it converge.
