@@ -25,6 +25,8 @@ vinject inject 0 dc 0 ac 1
 .nodeset v(vrail)=1.25 v(sense)=1.25
 * With the thick-oxide switches it failed at ss_cold as well, at the limiter's HBT, until the switches' gates,
 * switch nodes and feedback stacks had starting guesses with both switches off.
+* Even so, the knee's operating point at ss_cold (22 uA) went to NaN in the HBTs' self-heating, or settled with the
+* cell off and the rail at 2.2 V, until the limiter's HBTs had selft = 0 (a comment in the limiter's schematic says why).
 .nodeset v(xcore.xrectifier.xp)=1.25 v(xcore.xrectifier.xn)=1.25 v(xcore.xrectifier.gp_p)=1.25
 + v(xcore.xrectifier.gp_n)=1.25 v(xcore.xrectifier.gp_stack_p)=0.6 v(xcore.xrectifier.gp_stack_n)=0.6
 + v(xcore.xrectifier.gn_p)=0 v(xcore.xrectifier.gn_n)=0 v(xcore.xrectifier.gn_stack_p)=0

@@ -72,7 +72,7 @@ The switches are now thick oxide at their rated lengths (sg13_hv_nmos 4u/0.6u, s
 - **Sensitivity of the kept rectifier.** `signoff sim signoff/heron_wake.toml sens` on the schematic reads -13.628 dBm at tt, -13.332 dBm at ss_cold and -13.408 dBm at ff_hot, with the pins at 75.8, 83.7 and 66.3 kOhm and 36.2, 37.9 and 35.1 fF. Every corner holds -12.5 dBm with 0.83 dB to spare, which is the room left for extraction. The -14 dBm stretch is missed by 0.37 to 0.67 dB, where the thin-oxide switches had met it (-14.38, -14.42 and -14.23 dBm).
 - **Efficiency of the kept rectifier.** pce at tt (schematic) reads a peak PCE of 63.50% against 73.26% with the thin-oxide switches, a rectifier efficiency of up to 74.1%, and a range of 5.97 dB (-21.19 to -15.21 dBm into the pins, rails of 0.623 and 1.236 V) against 7.62 dB. The range loses most at its lower end, where the thick-oxide thresholds need more drive. At ff_hot pce now gives a figure: 60.45% and 6.23 dB (-21.49 to -15.26 dBm into the pins, rails of 0.589 and 1.200 V).
 - **pce's operating point at ss_cold.** pce at ss_cold failed its operating point on the thick-oxide rectifier (no power into the pins at -22 dBm). The deck now starts the gates off with the same guesses as sens, and its operating point then converged at ss_cold (checked on the first timepoints only). The whole pce run at ss_cold was not repeated with it.
-- **Operating points of the other benches.** With no carrier the thick-oxide switches leave their gates, the switch nodes and the feedback stacks floating, and the operating point failed at the limiter's HBT in stab at ss_cold and in demod_idle at ff_hot. stab now has starting guesses for those nodes with both switches off. It then converges at every corner, but at ss_cold the knee's point (22 uA fed) lands where the loop gain is 0.0084, so the knee gives no margin there. At 0.35 and 1.6 mA stab reads 79.3 and 89.0 degrees at ss_cold with 10 pF, 61.9 and 85.3 degrees with 200 pF, and the worst margin is 59.6 degrees at tt and 57.9 degrees at ff_hot (schematic). demod_idle starts the gates off and has the same guesses and 1 TOhm from every node, and reads 0 us at every corner. start (at most 1.71 us, bias at least 23.4 nA), iq (0.809 uA, of which 0.035 uA is the core) and demod_stop (0 us at every corner) need no change.
+- **Operating points of the other benches.** With no carrier the thick-oxide switches leave their gates, the switch nodes and the feedback stacks floating, and the operating point failed at the limiter's HBT in stab at ss_cold and in demod_idle at ff_hot. stab now has starting guesses for those nodes with both switches off. It then converged at every corner, but at ss_cold the knee's point (22 uA fed) landed where the loop gain is 0.0084, so the knee gave no margin there. Printing the limiter's nodes in a copy of that run showed why: ngspice had reported NaN in the HBTs' self-heating, and the point it kept had the rail at 2.20 V, the cell off and both collectors near 0.21 V, a state with the bases 2.2 V above the emitters. Raising gmin and source steps to 100 each made the operating point fail at every current. The limiter's two HBTs now have selft = 0. By the kit's model their thermal resistance is 11 kK/W for one emitter and its time constant about 5 ns, so at the cell's few nanowatts the thermal node moves the junction by well under 1 mK, and the schematic says so beside them. The knee's point at ss_cold then lands at 1.2508 V with 8.7 uA in the shunt, and stab reads at least 61.9, 59.6 and 57.9 degrees over all three currents and both loads (ss_cold, tt, ff_hot, `signoff sim` on the schematic before its commit). demod_idle starts the gates off and has the same guesses and 1 TOhm from every node, and reads 0 us at every corner. start (at most 1.71 us, bias at least 23.4 nA), iq (0.809 uA, of which 0.035 uA is the core) and demod_stop (0 us at every corner) need no change.
 - **Stress of the kept rectifier.** The clamp bench (schematic, one run of each mode at each corner) reads the figures below. Every thin-oxide figure above 1.1 V belongs to the limiter's shunt, whose drain is the rail, or to the demodulator's devices on the pins. The feedforward diodes see at most 0.76 V and the feedback diodes at most 1.44 V, and the largest thick-oxide figure is the PMOS switch's gate to drain, 3.017 V at ff_hot against 3.3 V. With the rail held at 1.32 V the rectifier delivers 4.05, 1.81 and 2.34 uA beyond its loads, so the held figures are valid. The rail's course in the pattern is the limiter's, as before: 1.042, 1.063 and 1.045 V at the end of the cold start and 0.863, 0.803 and 0.835 V in the gaps, and the 10 pF cold start is still rising at 3 us, so clamp_fast has no figure.
 
   =======  ===================  ===========  ===================  ======
@@ -272,17 +272,21 @@ Crossings
 Layout
 ------
 
-layout/rectifier_core.tcl draws the core in Magic (`make layout`): the rectifier at the top, the limiter's HBT pair, MOS and capacitors below it, and the limiter's resistors at the bottom.
+layout/rectifier_core.tcl draws the core in Magic (`make layout`): the rectifier's two halves at the top, an NWell band on vrail below them, then the limiter's shunt, gain stage and small capacitors, its mirror, the HBT pair and c_bypass, and its three resistors at the bottom.
 
-- **Floorplan.** The two halves are mirror images about the differential axis. Each pin has a Metal5 plane under the bottom plates of its coupling capacitor and of the other half's two gate capacitors, so the p half's devices sit beside the rf_n pin that drives their gates. Only the switch nodes xp and xn then cross the axis, each on a TopMetal1 track of its own, and both rises to the tracks run to the higher one so that the two nets carry the same metal. Every transistor is the kit's Magic device with a guard ring: ptap rings tied to vss around the NMOS, and each PMOS in an NWell ring on its own body (vrail for the switches, the switch node or gn for the feedforward diodes).
+- **Floorplan.** The two halves are mirror images about the differential axis. Each pin has a Metal5 plane under the bottom plates of its coupling capacitor and of the other half's two gate capacitors, so the p half's devices sit beside the rf_n pin and the n half's beside rf_p. xp and xn cross the axis once each on TopMetal1, one track apart.
+- **Rails up the axis.** The limiter's vrail and vss reach the rectifier's tracks on the axis, so the two pins see mirror-image metal. In the extraction (`signoff extract` on b5c69b9) rf_p has 8.18 fF to vss and 0.30 fF to vrail, and rf_n 8.19 and 0.30 fF. Neither pin couples to a limiter node (0.46 and 0.75 fF before). The pins differ only in their own coupling nets, 2.73 fF on xp against 3.23 fF on xn, where the two TopMetal1 tracks cross the planes at different heights.
+- **Shunt.** mn_shunt lies across the axis, turned so that its drain faces up and its source down. Its drain rises on Metal4 and Metal5 in parallel, 3.6 um wide, to the vrail track, and its source goes down to a port of its own (shunt), which heron_wake ties to vss. Each change of layer on that path has a row of eight or more cuts (16 where Metal4 and Metal5 meet the tracks), against the kit's 0.4 mA a cut and 2 mA/um (sg13g2_tech.lef). By hand, with the kit's 20 Ohm a cut and 0.103 Ohm/sq, the path from the vrail track through the shunt to its port has about 5.3 Ohm on the drain side (1.25 Ohm in the top cuts, 0.28 Ohm of riser, 1.25 Ohm in the bottom cuts and 2.5 Ohm in the single row of eight Via2 on the drain strip) and about 3.4 Ohm on the source side, 20 mV at the 2.32 mA that the limiter draws at 1.30 V at ff_hot. Capacitance-only extraction cannot show this drop. It lies in series with the shunt alone: sense is a port of its own, and the Brokaw cell has its own ground, so the trip point does not move with the shunt's current. In the first drawing r_tail's foot landed on the shunt's riser, 8 Ohm of 0.4 um Metal4 with a single Via3, which would have shifted the clamp by 27 to 64 mV at 1.6 to 2.3 mA.
+- **Brokaw ground.** r_tail's foot has a Metal2 line of its own up the core's right side, along under the band and up the axis to the vss track beside the pin. The gain stage's source and the shunt's ring reach the same track on Metal3 up the axis from the other side.
+- **NWell band.** An NWell strip tied to vrail, 2.4 um high across the core, lies between the rectifier's feedforward wells and the limiter. The wells swing 0.36 V below vss at the sensitivity point and 0.93 V during the +5 dBm cold start (well and clamp benches, schematic), and the thick-oxide PMOS drains rise 0.885 V above their well at +5 dBm, so the band collects what they inject before it reaches the HBTs, which sit 30 um further down. The feedforward wells stay at 6.32 by 2.40 um with their guard rings. The smallest well that the rules allow for a 0.3u/4u device is about 5.5 by 0.9 um, which is not drawn yet.
+- **Wells' capacitance in the extraction.** Magic's capacitance extraction carries no NWell junction. Without the 14.9 fF of each feedforward well the pins' capacitance falls far below the 38 fF that the board network is designed for, and the core alone reached only 0.43 V with -13 dBm (core_rail, extracted, tt, 1 us). The schematic with its well loads removed gave 0.41 V in the same run, against 1.01 V with them. The extracted netlist that signoff simulates is therefore Magic's extraction with one capacitor for each well load of the schematic (heron_wake/wells.py, written by `make layout`), and core_rail reads 1.100, 1.092 and 1.114 V on it (tt, ss_cold, ff_hot, `signoff run` on b5c69b9). The well diodes' conduction is not added, since it is below 0.01 uA at the sensitivity point.
+- **Mirror.** mp_diode and mp_mirror sit side by side in one well with a dummy at each end, every terminal of the dummies on sense, and the schematic carries the dummies too. A mirror drawn ABBA needs two fingers a device, which the 1u/4u devices of the first cut's limiter do not have.
+- **HBT pair.** q_ptat (the kit's eight-emitter PCell) lies above q_unit, which is centred under its emitters. The limiter's mismatch comes from the kit's one area error for each of these two instances, which no drawing removes, so the pair is not a common-centroid array. The rebuilt limiter's 32 HBTs were drawn once as one (eight rows of a unit device and three ratio devices, the units alternating about the centre) and passed DRC and LVS on its schematic. That drawing is not in the design.
 - **Guard ring against the gate.** With only the top gate contact, the ring moved in and its pSD broke pSD.j at the NMOS gates and pSD.i at the PMOS. Every device keeps both gate contacts, and the spare ones are lengthened for Metal2's minimum area.
 - **Ties on a thin ring.** A via straight onto the 0.16 um ring metal failed V1.c, so each tie has its own Metal1 pad.
-- **Checks.** The kit's KLayout deck (run_drc.py on one thread) found no error in the rectifier apart from the density rules, which a block without fill fails, and `signoff extract` matched its 18 devices against the schematic less its wire loads. With the limiter added, `signoff run signoff/rectifier_core.toml` passes DRC (density rules run only on a finished tile), LVS (38 devices) and extraction, and the core alone holds a rail of 1.198, 1.211 and 1.178 V across 100 kOhm and 10 pF with -13 dBm available (core_rail, extracted, tt, ss_cold, ff_hot, moving less than 1 mV between its last two 0.4 us windows, a run on the branch before the commit that added it to CI). The bench now gives no figure when the rail moves by 2 mV or more between those windows. The extracted wiring puts 7.3 fF from each pin to vss against the 10 fF estimated in the schematic, 1.8 and 1.9 fF on gp against 1.5 fF, 4.6 fF on gn against 7.5 fF and 8.2 and 8.6 fF on xn and xp against 8 fF. The schematic's estimates on gn and the switch nodes include 6 fF for the feedforward diodes' NWells, and the extracted netlist was not checked for that well capacitance, since the MOS models carry no well diode.
-- **Rules on the GDS.** heron_wake/rules.py, run by `make test` in the `.ci/run` of f3e19fe, puts every N+ area outside a well within 9.46 um of a substrate tie (LU.b, 20 um), and finds the closest spacings beside wide lines at 1.15 um on Metal1, 0.37 um on Metal3 and 0.30 um on Metal4 (0.22 and 0.24 um needed) and 1.3 um on Metal5 beside the pin planes (0.6 um needed beside lines over 10 um). No Metal2 or TopMetal2 pair falls under the rules.
-- **First figure on the drawn rectifier.** A sens run at tt outside CI, on the netlists of the `.ci/run` of 3b9b09a with the extracted rectifier in place of its schematic (the limiter and the other blocks still from their schematics, and the extraction from before the vss tie of mn_feedback_gp's ring and the longer rise on xn), read -14.418 dBm against -14.380 dBm on the schematic, with 22.1 fF of differential pin capacitance against 23.2 fF.
-- **HBT pair.** The kit's npn13G2 cell from sg13g2_pr.gds, read with `gds readonly true`, passes the deck, but it has one emitter, and signoff's notes on the kit say that Magic's own npn generator gives GDS that the deck refuses (not tried here). A first bank drew q_ptat as eight of those cells around q_unit, with the schematic changed to match. It passed DRC and LVS and left the limiter's DC sweep and loop as they were (limdc without mismatch: knee 1.265, 1.250 and 1.219 V; stab 60.0, 62.4 and 58.3 degrees), and under mismatch at tt it cut the samples outside the window from 10 to 5 at 1.20 V and from 15 to 10 at 1.30 V, still missing both rows. But the clamp bench at tt with the nine HBTs did not finish within its 20 minutes, against 15 to 17 minutes with two, so the change was taken back. q_ptat is now the kit's KLayout PCell with eight emitters, which LVS reads as the schematic's single Nx=8 device, and q_unit sits centred under its emitters.
 - **Limiter resistors.** Magic's rhigh and rppd generators with `snake 1` and `bar 0` drew 10 and 4 segments whose last terminal broke Rppd.a, Rppd.b, Rppd.e, Sal.e and pSD.n at one place in each resistor, and left the rhigh markers out. The layout script now has the kit's KLayout PCells draw the three resistors (w 0.5 um, l and bends as in the schematic) into a GDS that Magic reads unchanged, and they pass the deck. They take most of the core's area: the tail resistor alone is 68 by 60 um.
 - **mn_gain.** At w = 0.15 um the generator's source and drain contacts came within M1.b of its gate straps and missed Metal1's minimum area. mn_gain has no guard ring and no vias on its contacts, and the script lengthens their Metal1 out to its own vias.
+- **Checks.** `signoff run signoff/rectifier_core.toml` on b5c69b9 passes DRC (density rules run only on a finished tile), LVS, extraction and core_rail, and the core measures 13,552 um2, against 12,062 um2 before. heron_wake/rules.py puts every N+ area outside a well within 12.70 um of a substrate tie (LU.b, 20 um) and finds the closest space beside a wide line at 0.255 um on Metal2, against 0.24 um.
 
 Whole circuit
 -------------

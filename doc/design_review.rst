@@ -175,10 +175,10 @@ The second review of the plan brought two more cases.
      - As R-5.
      - demod_stop, demod_idle and wake_data_off
 
-Findings on the benches
------------------------
+Findings on the first cut
+-------------------------
 
-Each line below is a case that a bench or its measurement passed without showing what its row claims, with the fix now in the bench and the run or row that shows it.
+The first cut was reviewed again once its benches ran. Each line below is a case that the circuit, its layout, a bench or a measurement passed without showing what its row claims, with the fix and the run or row that shows it. A fix marked open is not in the design, and its row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +189,51 @@ Each line below is a case that a bench or its measurement passed without showing
      - Severity
      - Fix
      - Covered by
+   * - T-1
+     - The first cut's limiter settled over tens of microseconds: its node c1 sat on about 0.2 GOhm with 0.13 pF (27 us), so the loop took 1.3 us to settle at 1 uA of shunt current and 13 us at 0.1 uA. In the wake run at tt the rail peaked at 1.3151 V at 37.30 us, 4.9 mV under 1.32 V, each time the carrier came back after a gap, and no row looked at that peak.
+     - hides clamp margin; leaves pce at ff_hot with no figure
+     - Open. A rebuilt limiter with about 150 nA a side in its cell settles at +5 dBm and at ff_hot, but it lets the +5 dBm cold start overshoot past 1.32 V at every corner, so the first cut stays (design notes, Rebuilt limiter, not in the design).
+     - rows limiter_settle (rail within 2 mV of its settled value 2 us after a carrier step at -8 and +5 dBm) and wake_rail_max (at most 1.32 V over the whole wake run); on the first cut settle gives no figure at tt, since the rail still moves 2 us after the step (pending)
+   * - T-2
+     - At +5 dBm with the reader's pattern the first cut's saturated gain stage held the shunt on after each carrier stop (a rate trigger followed by integrator windup), and the rail fell from 1.26 V to 0.970 V in the two-chip gap, 70 mV above the highest falling threshold.
+     - threatens wake at high power
+     - Open with the first cut. The clamp bench now runs the pattern at +5 dBm and the carrier's return at -8 dBm, and the rebuilt limiter's attempts against windup are recorded in the design notes.
+     - clamp bench in full mode, rows clamp_gap (rail at least 1.00 V in the gaps at +5 dBm) and clamp (highest rail of the whole run, refused in its last 0.5 us); the first cut reads 0.863, 0.803 and 0.835 V in the gaps (pending)
+   * - T-3
+     - Under mismatch the first cut's knee had a sigma of 60 to 68 mV, half from the HBTs' per-instance area (the kit draws one area error an instance, whatever Nx) and half from the 1u/4u mirror, so 17 of 20 dies missed the window in limdc.
+     - breaks the limiter's window in production
+     - Open with the first cut. The rebuilt limiter's separate instances (8 unit and 24 ratio HBTs) and degenerated 8u/4u mirror gave a knee sigma of 8.0 and 12.3 mV at -40 and 85 C, but it is not in the design.
+     - rows limiter_knee_mismatch (knee at mean plus and minus 3 sigma, 20 dies at -40 and 85 C), limiter_idle_mismatch and limiter_clamp_mismatch; the first cut's knee spans 1.061 to 1.480 V at 3 sigma (limdc, 20 dies at two temperatures, pending)
+   * - T-4
+     - The rectifier's thin-oxide switches saw 2.0 to 2.14 V gate to drain at a 1.3 V rail in normal use and 2.6 to 2.8 V at +5 dBm, and 1.72 to 1.84 V drain to source, against the SG13G2 Process Specification's 1.65 V and the model header's 1.5 V.
+     - breaks the devices' ratings
+     - The switches are thick oxide at their rated lengths (sg13_hv_pmos 6u/0.5u, sg13_hv_nmos 4u/0.6u), each gate's feedback is a stack of two thick-oxide diodes, and the board network was designed again for the new pins.
+     - clamp bench, rows lv_stress, lv_stress_vds, hv_stress and their fast and normal (rail held at 1.32 V) conditions, covering the demodulator's devices on the pins; met at every corner on the schematic, at most 1.320 V thin-oxide and 3.017 V thick-oxide
+   * - T-5
+     - The NWells of the gn feedforward diodes swung 0.5 to 0.9 V below the substrate, and the MOS models carry no well diode, so no bench showed the current.
+     - hidden loss and substrate injection
+     - The kit's NWell-substrate junction at the drawn well is in the schematic on each feedforward well (dwell_, dropped by LVS), and an NWell band on vrail lies between the rectifier and the limiter.
+     - well bench, rows well_current_sens and well_current_high; the wells still go 0.363 V below vss at the sensitivity point (ff_hot), so well_forward stays pending with the diodes' current shown
+   * - T-6
+     - The wells on the RF nodes are 15.2 um2 drawn, not the 5 um2 estimated, and capacitance-only extraction of the MOS layout does not carry their well capacitance.
+     - optimistic sensitivity
+     - Each well on an RF node carries 14.9 fF in the schematic's wire loads (ddnwpsub at 0 V for the drawn well), which stay in every bench.
+     - sens and pce on the schematic with the well loads; the extracted core that signoff simulates carries the same loads (heron_wake/wells.py), and core_rail is met on it
+   * - T-7
+     - r_tail's foot landed on the shunt's riser, whose 8 Ohm of 0.4 um Metal4 and single Via3 would shift the clamp by 27 to 64 mV at 1.6 to 2.3 mA.
+     - clamp moves with the shunt's current
+     - The Brokaw cell's resistors and c_tail have a ground line of their own to the vss pin, and the shunt's source has a port of its own (shunt), tied to vss one level up.
+     - LVS of rectifier_core with the shunt port; the hand figure of the drop in the design notes (Layout)
+   * - T-8
+     - The first cut's HBT pair and its 1u/4u mirror were drawn side by side with no common centroid and no dummies, so the layout would add gradients to the matching that the mismatch rows assume.
+     - breaks matching on silicon
+     - Partly. The mirror sits in one well with a dummy at each end. The first cut's two HBT instances stay as a pair, q_unit centred under q_ptat's emitters, and their per-instance area error is the spread that no drawing removes. The rebuilt limiter's 32 HBTs were drawn as one common-centroid array, which is not in the design.
+     - LVS of rectifier_core with the dummies in the schematic; limiter_knee_mismatch (pending)
+   * - T-9
+     - rf_n had 7.31 fF to vss and 0.75 fF to vrail, and rf_p 6.73 fF and 0.46 fF into limiter nodes, because the limiter's vss and vrail ran beside one pin.
+     - unbalanced inputs
+     - The limiter's vss and vrail run up the axis, and the two pins see mirror-image metal.
+     - extraction of rectifier_core (pin capacitances in the design notes, Layout); rf_p and rf_n 8.18 and 8.19 fF to vss, 0.30 fF each to vrail, none to the limiter
    * - T-10
      - pce's settle step accepted levels that their own windows contradict. At ss_cold the rail at -12.75 dBm fell 6.3 mV between the windows while the hold capacitor's current grew. At tt the level at -13.25 dBm gave a slope of -617 uS, because the blocks' current stepped from 1.09 to 4.01 uA between its windows, and the carried level showed a false dip of PCE to 61.4% (pce on the schematic, the former 0.5 us levels).
      - pce_peak and pce_range read on false levels
@@ -209,6 +254,11 @@ Each line below is a case that a bench or its measurement passed without showing
      - matching unproven cold
      - The samples are drawn at -40 and 85 C.
      - demod_idle_mismatch over 20 dies at two temperatures: floor 48.5 to 63.3 mV at -40 C and 90.7 to 106.8 mV at 85 C, data never high (`signoff sim` on 69dbd32)
+   * - T-14
+     - clamp.py took the last sample of a rising rail as the cold start's maximum (7.9995 us at every corner), so a rail still climbing at the end of the run passed.
+     - clamp read on a rising rail
+     - The highest rail is taken over the whole run, and clamp.py gives no figure when it falls in the run's last 0.5 us.
+     - pytest cases in tests/test_clamp.py; rows clamp and clamp_fast (clamp_fast gives no figure on the first cut, pending)
 
 Review checks
 -------------

@@ -12,13 +12,17 @@ C {iopin.sym} 0 -400 0 0 {name=p1 lab=sense}
 C {iopin.sym} 0 -370 0 0 {name=p2 lab=vrail}
 C {iopin.sym} 0 -340 0 0 {name=p3 lab=shunt}
 C {iopin.sym} 0 -310 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=q_unit model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=q_unit model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=sense}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=ne}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
 T {one emitter, 20 nA at the trip point} 140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=q_ptat model=npn13G2 spiceprefix=X Nx=8}
+T {selft = 0 on both HBTs, a modelling choice: the model's 11 kK/W (Nx = 1) at a few nW heats q_unit by} 140 80 0 0 0.15 0.15 {}
+T {well under 1 mK, and the thermal node sent stab's operating point at ss_cold to NaN} 140 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=q_ptat model=npn13G2 spiceprefix=X Nx=8 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=c2}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=sense}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=ne2}

@@ -19,8 +19,8 @@ heron-wake is a passive 900 MHz wake-up and power-good hard macro in IHP SG13G2 
 | Cell | Source | Ports |
 |---|---|---|
 | rectifier | xschem/rectifier.sch | rf_p rf_n vrail vss |
-| limiter | xschem/limiter.sch | sense vrail vss |
-| rectifier_core | spice/rectifier_core.spice, layout/rectifier_core.tcl | rf_p rf_n vrail sense vss |
+| limiter | xschem/limiter.sch | sense vrail shunt vss |
+| rectifier_core | spice/rectifier_core.spice, layout/rectifier_core.tcl | rf_p rf_n vrail sense shunt vss |
 | bias | xschem/bias.sch | vrail vss ib_pg ib_demod |
 | power_good | xschem/power_good.sch | vrail vss vref ib_pg trim3 trim2 trim1 trim0 hold pgood |
 | demodulator | xschem/demodulator.sch | rf_p rf_n vrail vss ib_demod data |
@@ -76,7 +76,7 @@ The limiter is still the first cut's. Its cell takes tens of microseconds to fol
 
 ![rectifier_core](doc/rectifier_core.png)
 
-rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, the limiter's HBT pair (q_unit centred under q_ptat's eight emitters) with its mirror, gain stage, shunt and capacitors below, and its three resistors at the bottom. The core measures 92.2 by 130.8 um (12,062 um2). signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py): every N+ area lies within 9.46 um of a substrate tie against 20 um, and the closest spacing beside a wide line is 0.30 um on Metal4 against 0.24 um. heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic.
+rectifier_core is drawn by layout/rectifier_core.tcl in Magic: the rectifier's two halves mirrored about the differential axis at the top, an NWell band on vrail across the core below them, the limiter's shunt on the axis with its gain stage and small capacitors, its mirror between two dummies, q_unit centred under q_ptat's eight emitters beside c_bypass, and its three resistors at the bottom. The limiter's vrail and vss reach the rectifier's tracks up the axis, the shunt's source has a port of its own (shunt, tied to vss in heron_wake), and r_tail's foot has a ground line of its own to the vss pin. The core measures 13,552 um2. signoff/rectifier_core.toml passes the kit's DRC deck (density rules aside, which only a finished tile carries), LVS and extraction of capacitance, and holds one row of its own on the extracted core alone: its rail across 100 kOhm and 10 pF with -13 dBm available. The extracted netlist carries the NWell capacitance of the rectifier's wells from the schematic (heron_wake/wells.py), which Magic's extraction leaves out. `make test` also measures LU.b and the wide-metal spacing rules on the GDS (heron_wake/rules.py): every N+ area lies within 12.70 um of a substrate tie against 20 um, and the closest spacing beside a wide line is 0.255 um on Metal2 against 0.24 um. heron_wake's benches still simulate the schematic, so every figure in the results table comes from the schematic except core_rail.
 
 ## Building and testing
 
@@ -85,7 +85,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, 
 | Command | What it does |
 |---|---|
 | `make` | netlists from xschem and trim_sar for Icarus and Verilator, then the wake bench at tt, printing the recovered bits and pgood (about 30 CPU-minutes) |
-| `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with q_ptat and the limiter's resistors from the kit's KLayout PCells) and the schematic that LVS compares |
+| `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with q_ptat and the limiter's resistors from the kit's KLayout PCells), the schematic that LVS compares, and the extracted netlist with the wells' capacitance (`signoff extract` and heron_wake/wells.py) |
 | `make layout-png` | doc/rectifier_core.png from the built GDS (doc/layout_png.py) |
 | `make test` | pytest on the Python measurements, then `signoff run` on every configuration in signoff/ |
 | `make checks` | the design review's own rows in bench/review.toml (trimcheck, limdc, and demod at three corners and over 20 mismatch samples), outside CI |
@@ -119,4 +119,6 @@ The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,134 s for heron_wake's benches
 - The limiter senses the rail with an HBT bandgap cell (npn13G2 with rppd and rhigh) in place of the MOS diode stack that the specification describes. A plain two-diode stack driving the same gain stage and shunt, run once in DC outside CI, put its 10 uA knee at 1.303 V at ss_cold, 1.004 V at tt and 0.667 V at ff_hot: a spread of 0.64 V, six times the 1.20 to 1.30 V window, which a gain stage does not remove. The first cut's bandgap cell draws at most 0.68 uA at 1.20 V and at least 1.86 mA at 1.30 V at tt, ss_cold and ff_hot (limdc, without mismatch).
 - The limiter's trip point rises by about 30 mV on a slow rail ramp of 1 mV/us, because its 20 nA cell takes some 30 us to follow. No row sees it, and it stands in signoff/pending.
 - Every row of heron_wake is judged on the schematic. The core is drawn, but its extraction is not yet in heron_wake's benches, and the model and the datasheet are not built yet. Each stands in signoff/pending with its reason.
-- The layout departs from the plan's floorplan in two points. Each pin's Metal5 plane carries its own coupling capacitor and the other half's gate capacitors, so the switches sit beside the gate capacitors that drive them, and only the switch nodes cross the axis. The shunt sits beside the gain stage, and its drain reaches the rectifier's vrail track on Metal4, not a vrail edge. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
+- The layout departs from the plan's floorplan in two points. Each pin's Metal5 plane carries its own coupling capacitor and the other half's gate capacitors, so the switches sit beside the gate capacitors that drive them, and only the switch nodes cross the axis. The shunt lies across the axis below the rectifier, and its drain rises up the axis to the rectifier's vrail track, not along a vrail edge. `make crossings` runs the shortest benches once at the crossings (ff_hot_low, ff_passive_wcs, ss_passive_bcs) outside CI; the design notes give its figures.
+- The rectifier's switches are thick oxide (sg13_hv_pmos 6u/0.5u, sg13_hv_nmos 4u/0.6u at their rated lengths) with two feedback diodes a gate, so every device stays within the kit's ratings through the +5 dBm cold start and with the rail held at 1.32 V. They cost about 0.8 dB of sensitivity against the thin-oxide switches, which the SG13G2 Process Specification rates at 1.65 V and which saw 2.6 to 2.8 V, and the -14 dBm stretch row is missed.
+- The limiter in the design is still the first cut's. A rebuilt limiter with separate HBT instances met its window under mismatch, its rise and its phase margin, but let the +5 dBm cold start overshoot past 1.32 V, where the first cut holds 1.17 to 1.20 V, so it is recorded in the design notes and not used; the limiter's mismatch, settling, gap and cold-start rows stand in signoff/pending.
