@@ -18,8 +18,11 @@ cbreak sense inject 1
 vinject inject 0 dc 0 ac 1
 
 * At ss_cold the operating point failed gmin and source stepping, because the idle switch nodes float between
-* two off switches. 1 TOhm from every node (about 1 pA each) lets it converge.
-.option rshunt=1e12
+* two off switches. 1 TOhm from every node (about 1 pA each) lets it converge. At ss_passive_bcs the knee's
+* point (22 uA) still failed every stepping method and ngspice kept a point with sense at 0.38 V and the rail at
+* 2.2 V; noopiter, which goes straight to gmin stepping, finds it at that crossing and at the sign-off corners.
+* The ac analysis finds its own operating point by the same method; the point that stab.py checks is the op's.
+.option rshunt=1e12 noopiter
 
 * At ff_hot the operating point at 1.6 mA failed every stepping method from 0 V, and starts from the clamp.
 .nodeset v(vrail)=1.25 v(sense)=1.25
@@ -46,7 +49,10 @@ foreach feed 22u 0.35m 1.6m
   alter iclamp dc = $feed
   op
   let rail_v = v(vrail)
+  let sense_v = v(sense)
   print rail_v
+  * stab.py refuses a point whose rail leaves the limiter's span or whose sense leaves the rail.
+  wrdata op_{$feed}.txt rail_v sense_v
   ac dec 40 0.01 10g
   let loop = -v(vrail)/v(sense)
   let loop_mag = abs(loop)

@@ -9,7 +9,13 @@ from .waveform import WaveformError, read_columns, report
 
 FEEDS = {"knee": "22u", "mid": "0.35m", "full": "1.6m"}   # the deck's iclamp values, one table each
 COLUMNS = ("loop_mag", "loop_deg")
+OP_COLUMNS = ("rail_v", "sense_v")
 DC_DEG = 30.0                      # a loop of the right sign starts within this of 0 degrees
+# At every fed current the limiter holds the rail between its knee and its clamp. A rail outside this span,
+# or a sense node away from the rail that the loop's inductor ties it to, is an operating point that ngspice
+# did not find, and the loop read there means nothing.
+RAIL_SPAN_V = (1.1, 1.4)
+TIED_V = 1e-3
 
 
 def crossings(frequency, magnitude, phase):
@@ -34,6 +40,16 @@ class OpenLoop(ValueError):
     """A loop that does not close with the right sign, so no phase margin can be read from it."""
 
 
+def check_point(rail, sense):
+    """Refuse an operating point where the rail lies outside the limiter's span or sense has left the rail."""
+    if not RAIL_SPAN_V[0] <= rail <= RAIL_SPAN_V[1]:
+        raise OpenLoop(f"the operating point puts the rail at {rail:.4g} V, outside "
+                       f"{RAIL_SPAN_V[0]:g} to {RAIL_SPAN_V[1]:g} V, so ngspice did not find the limiter's point")
+    if abs(rail - sense) > TIED_V:
+        raise OpenLoop(f"the operating point puts sense at {sense:.4g} V and the rail at {rail:.4g} V, "
+                       f"though the loop's inductor ties them, so it did not converge")
+
+
 def margin(frequency, magnitude, phase):
     """Worst phase margin over every unity crossing, with the phase followed continuously from the lowest
     frequency. A loop that starts below unity gain or away from 0 degrees (the wrong sign) has none."""
@@ -54,6 +70,7 @@ def figures(tables):
     found = {"pm_deg": math.inf}
     for feed, table in tables.items():
         try:
+            check_point(table["rail_v"], table["sense_v"])
             pm, points = margin(table["time"], table["loop_mag"], table["loop_deg"])
         except OpenLoop as error:
             print(f"stab: at {feed}: {error}", file=sys.stderr)
@@ -66,8 +83,17 @@ def figures(tables):
 
 
 def read_tables(folder):
-    """One loop-gain table for each shunt current, from the run folder."""
-    return {name: read_columns(folder / f"stab_{feed}.txt", COLUMNS) for name, feed in FEEDS.items()}
+    """One loop-gain table for each shunt current, with the rail and sense of its operating point, from the
+    run folder."""
+    tables = {}
+    for name, feed in FEEDS.items():
+        table = read_columns(folder / f"stab_{feed}.txt", COLUMNS)
+        point = read_columns(folder / f"op_{feed}.txt", OP_COLUMNS)
+        if len(point["rail_v"]) != 1:
+            raise WaveformError(f"op_{feed}.txt: {len(point['rail_v'])} rows, expected the one operating point")
+        table.update({column: float(point[column][0]) for column in OP_COLUMNS})
+        tables[name] = table
+    return tables
 
 
 def main(arguments):

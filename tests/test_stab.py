@@ -12,8 +12,9 @@ CASES = Path(__file__).parent / "cases" / "stab"
 FREQUENCY = np.logspace(-2, 10, 481)
 
 
-def loop(gain=1e4, poles=(100.0, 2e6), sign=1.0, peak=None):
-    """A loop of real poles, optionally with a resonance of the given quality at 2 MHz."""
+def loop(gain=1e4, poles=(100.0, 2e6), sign=1.0, peak=None, rail=1.25, sense=None):
+    """A loop of real poles, optionally with a resonance of the given quality at 2 MHz, read at an operating
+    point with the given rail (sense on the rail unless given)."""
     s = 2j * np.pi * FREQUENCY
     value = sign * gain * np.ones_like(s)
     for pole in poles:
@@ -21,7 +22,18 @@ def loop(gain=1e4, poles=(100.0, 2e6), sign=1.0, peak=None):
     if peak:
         w0 = 2 * np.pi * 2e6
         value = value * w0**2 / (s**2 + s * w0 / peak + w0**2)
-    return {"time": FREQUENCY, "loop_mag": np.abs(value), "loop_deg": np.degrees(np.unwrap(np.angle(value)))}
+    return {"time": FREQUENCY, "loop_mag": np.abs(value), "loop_deg": np.degrees(np.unwrap(np.angle(value))),
+            "rail_v": rail, "sense_v": rail if sense is None else sense}
+
+
+def write_run(folder, tables):
+    """The files that the deck writes: a loop table and an operating point for each current."""
+    for name, feed in FEEDS.items():
+        table = tables[name]
+        np.savetxt(folder / f"stab_{feed}.txt",
+                   np.column_stack([FREQUENCY, table["loop_mag"], FREQUENCY, table["loop_deg"]]))
+        np.savetxt(folder / f"op_{feed}.txt",
+                   [[table["rail_v"], table["rail_v"], table["rail_v"], table["sense_v"]]])
 
 
 # KNOWN ANSWERS
@@ -76,19 +88,79 @@ def test_loop_below_unity_gain_has_no_margin():
 
 
 def test_failed_margin_prints_as_failed(tmp_path, capsys):
-    for name, feed in FEEDS.items():
-        table = loop(sign=-1.0 if name == "full" else 1.0)
-        np.savetxt(tmp_path / f"stab_{feed}.txt",
-                   np.column_stack([FREQUENCY, table["loop_mag"], FREQUENCY, table["loop_deg"]]))
+    write_run(tmp_path, {name: loop(sign=-1.0 if name == "full" else 1.0) for name in FEEDS})
     main([str(tmp_path)])
     assert "pm_deg = failed" in capsys.readouterr().out
+
+
+def test_a_run_at_good_points_prints_its_margin(tmp_path, capsys):
+    write_run(tmp_path, {name: loop() for name in FEEDS})
+    main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "pm_deg = failed" not in out
+    pm = float(out.split("pm_deg = ")[1].split()[0])
+    assert pm == pytest.approx(figures({name: loop() for name in FEEDS})["pm_deg"])
+
+
+# OPERATING POINTS THAT NGSPICE DID NOT FIND
+
+def test_the_point_that_stab_found_at_ss_passive_bcs_is_refused(tmp_path, capsys):
+    # rail and sense as ngspice printed them for the knee's current in stab at ss_passive_bcs with 10 pF
+    tables = {name: loop() for name in FEEDS}
+    tables["knee"] = loop(rail=2.1995686234, sense=0.37951757263)
+    write_run(tmp_path, tables)
+    main([str(tmp_path)])
+    captured = capsys.readouterr()
+    assert "pm_deg = failed" in captured.out
+    assert "pm_knee_deg = failed" in captured.out
+    assert "2.2 V" in captured.err
+
+
+@pytest.mark.parametrize("rail", [1.05, 1.45])
+def test_a_rail_outside_the_limiters_span_is_refused_either_side(rail):
+    found = figures({"knee": loop(rail=rail), "mid": loop(), "full": loop()})
+    assert math.isnan(found["pm_deg"]) and math.isnan(found["pm_knee_deg"])
+    assert found["pm_mid_deg"] == pytest.approx(found["pm_full_deg"])
+
+
+@pytest.mark.parametrize("sense", [1.245, 1.255])
+def test_sense_away_from_the_rail_is_refused_either_side(sense):
+    found = figures({"knee": loop(), "mid": loop(sense=sense), "full": loop()})
+    assert math.isnan(found["pm_deg"]) and math.isnan(found["pm_mid_deg"])
+
+
+def test_sense_within_a_millivolt_of_the_rail_is_taken():
+    found = figures({"knee": loop(sense=1.2505), "mid": loop(), "full": loop()})
+    assert not math.isnan(found["pm_deg"])
 
 
 # MISSING OR GARBLED INPUT
 
 def test_missing_table_fails(tmp_path):
-    shutil.copy(CASES / "stab_22u.txt", tmp_path / "stab_22u.txt")
+    write_run(tmp_path, {name: loop() for name in FEEDS})
+    (tmp_path / "stab_0.35m.txt").unlink()
     with pytest.raises(SystemExit, match="stab_0.35m.txt"):
+        main([str(tmp_path)])
+
+
+def test_missing_operating_point_fails(tmp_path):
+    write_run(tmp_path, {name: loop() for name in FEEDS})
+    (tmp_path / "op_1.6m.txt").unlink()
+    with pytest.raises(SystemExit, match="op_1.6m.txt"):
+        main([str(tmp_path)])
+
+
+def test_an_operating_point_of_two_rows_fails(tmp_path):
+    write_run(tmp_path, {name: loop() for name in FEEDS})
+    np.savetxt(tmp_path / "op_22u.txt", [[1.25, 1.25, 1.25, 1.25], [1.26, 1.26, 1.26, 1.26]])
+    with pytest.raises(SystemExit, match="op_22u.txt"):
+        main([str(tmp_path)])
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    write_run(tmp_path, {name: loop() for name in FEEDS})
+    shutil.copy(CASES / "garbled.txt", tmp_path / "op_0.35m.txt")
+    with pytest.raises(SystemExit, match="op_0.35m.txt"):
         main([str(tmp_path)])
 
 
