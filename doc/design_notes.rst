@@ -263,14 +263,14 @@ Demodulator
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once, outside CI: start, trim, limdc, demod, demod_stop and demod_idle at ff_hot_low (ff, 85 C, 0.85 V where a bench forces the rail), ff_passive_wcs (ff MOS with wcs resistors, capacitors and HBTs, 85 C) and ss_passive_bcs (ss MOS with bcs passives, -40 C), and stab, clamp and sens at the two passive crossings, since those benches never force the rail. It ran on the thick-oxide rectifier with the first cut's limiter: the first group on 052173e, the second on the netlists of c276e92 (selft = 0 on the limiter's HBTs), each with `-j 2` in place of the target's `-j 8` beside other runs, and stab once more on the deck of the commit after 6674e56 (below).
+`make crossings` runs each block's shortest bench once, outside CI: start, trim, limdc, demod, demod_stop and demod_idle at ff_hot_low (ff, 85 C, 0.85 V where a bench forces the rail), ff_passive_wcs (ff MOS with wcs resistors, capacitors and HBTs, 85 C) and ss_passive_bcs (ss MOS with bcs passives, -40 C), and stab, clamp and sens at the two passive crossings, since those benches never force the rail. It ran on the thick-oxide rectifier with the first cut's limiter: the first group on 052173e, the second on the netlists of c276e92 (selft = 0 on the limiter's HBTs), each with `-j 2` in place of the target's `-j 8` beside other runs, and stab once more on the deck of c5ccc82 (below).
 
 - Met at every crossing: trim (code 7, rise_v 0.9444 to 0.9468 V, hysteresis 72.6 to 75.2 mV), start (at most 1.17 us, bias at least 38.9 nA), demod_stop and demod_stop_carrier (0 us; thr at least 127 mV after the carrier stops), demod_idle (0 us; thr at least 61.6 mV above the envelope) and demod (0 bit errors, margin at least 228 mV).
 - The limiter's DC window holds at the crossings without mismatch: 0.68, 0.22 and 0.03 uA at 1.20 V and 2.32, 2.13 and 1.86 mA at 1.30 V (ff_hot_low, ff_passive_wcs, ss_passive_bcs), with its 10 uA knee at 1.219, 1.263 and 1.210 V.
 - clamp and the stress rows are met at the two passive crossings: the highest rail is 1.2217 and 1.1554 V (ff_passive_wcs, ss_passive_bcs), thin-oxide gates at most 1.379 V and drain-source at most 1.250 V in every mode, and thick-oxide at most 3.062 V.
 - Missed as at the sign-off corners, and pending there: clamp_cold_settle (1.042 and 1.052 V), clamp_gap (0.842 and 0.829 V), and clamp_fast has no figure, since the 10 pF cold start is still rising in the run's last 0.5 us.
 - sens reads -13.639 dBm at ff_passive_wcs (pins 68.0 kOhm and 39.8 fF) and gives no figure at ss_passive_bcs, where the level at -13 dBm, the deck's first, was still far from settling. Its levels start where the kept rectifier crosses 1.0 V at the sign-off corners; at ss_passive_bcs the crossing lies above -13 dBm or close to it, and no run with higher levels was made.
-- stab first read 57.8 degrees at ss_passive_bcs with 10 pF, though its operating point at the knee's 22 uA had failed every stepping method and kept sense at 0.38 V with the rail at 2.20 V; with 200 pF the same point put the rail at 1.093 V. stab.py took the loop without looking at the point. It now refuses a point whose rail lies outside 1.1 to 1.4 V or whose sense sits more than 1 mV from the rail, and the deck goes straight to gmin stepping (noopiter), which finds the knee there. stab then reads at least 56.2 degrees at ss_passive_bcs and 62.3 degrees at ff_passive_wcs over all three currents and both loads, and the sign-off corners read as before (`signoff sim` on the deck after 6674e56, schematic).
+- stab first read 57.8 degrees at ss_passive_bcs with 10 pF, though its operating point at the knee's 22 uA had failed every stepping method and kept sense at 0.38 V with the rail at 2.20 V; with 200 pF the same point put the rail at 1.093 V. stab.py took the loop without looking at the point. It now refuses a point whose rail lies outside 1.1 to 1.4 V or whose sense sits more than 1 mV from the rail, and the deck goes straight to gmin stepping (noopiter), which finds the knee there. stab then reads at least 56.2 degrees at ss_passive_bcs and 62.3 degrees at ff_passive_wcs over all three currents and both loads, and the sign-off corners read as before (`signoff sim` on c5ccc82, schematic).
 
 Layout
 ------
