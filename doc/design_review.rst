@@ -259,6 +259,11 @@ The first cut was reviewed again once its benches ran. Each line below is a case
      - clamp read on a rising rail
      - The highest rail is taken over the whole run, and clamp.py gives no figure when it falls in the run's last 0.5 us.
      - pytest cases in tests/test_clamp.py; rows clamp and clamp_fast (clamp_fast gives no figure on the first cut, pending)
+   * - T-15
+     - stab read the loop without looking at its operating point. At ss_cold the knee's point (22 uA) went to NaN in the HBTs' self-heating and kept the rail at 2.20 V, and at ss_passive_bcs it failed every stepping method and kept sense at 0.38 V with the rail at 2.20 V, yet a margin printed there.
+     - limiter_pm read at a false point
+     - The limiter's HBTs have selft = 0, the deck goes straight to gmin stepping (noopiter), and stab.py refuses a point whose rail lies outside 1.1 to 1.4 V or whose sense sits more than 1 mV from the rail.
+     - pytest cases in tests/test_stab.py, among them the point printed at ss_passive_bcs; limiter_pm met at every corner (design notes, Crossings)
 
 Review checks
 -------------

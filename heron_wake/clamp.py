@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from .waveform import WaveformError, read_values, report
+from .waveform import WaveformError, read_values, read_log, report
 
 # Oxide of every device that the deck must report. The SG13G2 Process Specification (sections 2.1, 2.2, 2.4
 # and 2.5) and the kit's corner library headers give the ratings.
@@ -125,14 +125,6 @@ def figures(text):
         found.update(stress_figures(text))
     found["well_forward_v"] = wells(text)
     return found
-
-
-def read_log(folder):
-    """The deck's printed lines, from run.log in the run folder."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise WaveformError(f"no run.log in {folder}")
-    return log.read_text(errors="replace")
 
 
 def main(arguments):

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from .waveform import WaveformError, read_values, report
+from .waveform import read_values, read_log, report
 
 NAMES = ("rail_before", "rail_after", "rail_late_a", "rail_late_b", "rail_late_c", "rail_peak", "shunt_end_ua")
 DRIFT_V = 0.5e-3    # the last three windows must agree this well for the last one to count as settled
@@ -28,13 +28,6 @@ def figures(text):
         "shunt_end_ua": values["shunt_end_ua"],
     }
     return found
-
-
-def read_log(folder):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise WaveformError(f"no run.log in {folder}")
-    return log.read_text(errors="replace")
 
 
 def main(arguments):

@@ -76,6 +76,14 @@ def logic_level(rail):
     return np.maximum(np.asarray(rail, float) / 2, LOGIC_FLOOR)
 
 
+def read_log(folder):
+    """The deck's printed lines, from run.log in the run folder."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"no run.log in {folder}")
+    return log.read_text(errors="replace")
+
+
 def report(bench, figures, names, arguments, read=None):
     """A post script's main: read the run folder (the argument, else SIGNOFF_DIR) and print its figures.
     figures takes what read(folder) returns, by default the columns of BENCH.txt. A figure that the circuit

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .waveform import WaveformError, report
+from .waveform import WaveformError, read_log, report
 
 LEVELS = 5              # four levels on a 1.0 V rail, then +5 dBm on 1.32 V
 HELD_V = (1.0, 1.0, 1.0, 1.0, 1.32)
@@ -74,13 +74,6 @@ def figures(text):
         "well_forward_high_v": float(below[4]),
         "drain_over_well_high_v": float(over[4]),
     }
-
-
-def read_log(folder):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise WaveformError(f"no run.log in {folder}")
-    return log.read_text(errors="replace")
 
 
 def main(arguments):
