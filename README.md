@@ -31,16 +31,16 @@ Every leaf schematic is its own source and carries the reason for each size besi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit f3e19fe in a clean clone on 2026-12-25, which ended SIGNOFF OPEN for heron_wake and SIGNOFF PASS for rectifier_core. The specification binds the rectifier's rows on extracted transistors, and the core is not drawn yet, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused a level that had not settled; such a row fails and stands in signoff/pending with its reason.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit f0e2c47 in a clean clone on 2026-12-25, except core_rail, which comes from the extracted core. That run ended SIGNOFF FAIL for heron_wake, because limiter_rise_shunt, a row of our own, had no entry in signoff/pending; the entry was added in 419058a, whose `.ci/run` is named in the design notes. rectifier_core ended SIGNOFF PASS. The specification binds the rectifier's rows on extracted transistors, and heron_wake's benches still simulate the core's schematic, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused what it read; such a row fails and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sensitivity | at most -12 dBm | -14.38 | -14.42 | -14.23 | met on the schematic; open until the core is drawn |
-| sensitivity_stretch | at most -14 dBm | -14.38 | -14.42 | -14.23 | met on the schematic (stretch) |
-| pce_peak | at least 45% | 73.26 | 74.69 | no figure | open: at ff_hot the -12 dBm level is still moving; the present pce, which carries a level on its own slope alone, refuses the upper levels at tt (`signoff sim` on 5689b4b, design notes) |
-| pce_range | at least 5 dB | 7.62 | 6.69 | no figure | open, as pce_peak; levels held 40 us at tt give 7.97 dB (outside CI) |
-| pce_range_stretch | at least 8 dB | 7.62 | 6.69 | no figure | missed (stretch) |
-| clamp | at most 1.32 V | 1.268 | 1.251 | 1.233 | met on the schematic: the settled rail after 40 us, moving at most 0.045 mV/us; the cold start peaks at 1.207, 1.174 and 1.203 V |
+| sensitivity | at most -12 dBm | -13.63 | -13.33 | -13.41 | met on the schematic; open until the extracted core is in the benches |
+| sensitivity_stretch | at most -14 dBm | -13.63 | -13.33 | -13.41 | missed (stretch): the thick-oxide switches cost about 0.8 dB |
+| pce_peak | at least 45% | no figure | no figure | no figure | open: pce refuses its lowest levels, where the blocks' current lies near zero or steps, and its upper levels, where the first cut's limiter has not settled (signoff/pending) |
+| pce_range | at least 5 dB | no figure | no figure | no figure | open, as pce_peak |
+| pce_range_stretch | at least 8 dB | no figure | no figure | no figure | open (stretch) |
+| clamp | at most 1.32 V | 1.199 | 1.172 | 1.176 | met: the highest rail over the +5 dBm cold start, the pattern and the carrier's return |
 | pg_threshold | 0.9215 to 0.9785 V | 0.9453 | 0.9449 | 0.9463 | met |
 | pg_threshold_mismatch | 0.9215 to 0.9785 V | 0.9426 to 0.9527 (tt, 20 dies at -40 and 85 C) | | | met |
 | pg_untrimmed | reported | 0.9551 | 0.9547 | 0.9562 | reported (stretch) |
@@ -50,27 +50,41 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | wake_pg_tt | 0 us low | 0 | | | met |
 | wake_pg | 0 us low | 0 | 0 | 0 | met |
 | iq | at most 2.0 uA | 0.809 | | | met |
-| limiter_pm | at least 45 deg | 59.7 | 61.9 | 57.9 | met (worst of 22 uA, 0.35 mA and 1.6 mA, each at 10 and 200 pF) |
+| limiter_pm | at least 45 deg | 59.6 | 61.9 | 57.9 | met (worst of 22 uA, 0.35 mA and 1.6 mA, each at 10 and 200 pF) |
 | startup | at most 20 us | 1.17 | 1.71 | 0.54 | met |
 | startup_bias | at least 10 nA | 45.1 | 23.4 | 95.4 | met |
 | model_agreement | within 0.75 dB | | | | open, no model yet |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 6315 checks failed, 0 unknown bits in 4000 samples | | | met (Icarus, `signoff sim` on 69dbd32) |
-| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | 0 violations, 199.08 ns setup and 0.116 ns hold slack (worst of the slow and fast corners, 5% derate) | | | met (`signoff sim` on 69dbd32) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 failures, 0 unknown bits | | | met (Icarus) |
+| flow_route, flow_setup, flow_hold | 0 violations, no negative slack | 0 violations, 199.08 ns setup and 0.116 ns hold slack (worst of the slow and fast corners, 5% derate) | | | met |
 | pg_hysteresis (our own) | at least 60 mV | 75.1 | 77.1 | 72.6 | met |
-| wake_pg_rail (our own) | at least 0.9215 V | 1.108 | 1.192 | 1.054 | met |
+| wake_pg_rail (our own) | at least 0.9215 V | 1.094 | 1.173 | 1.046 | met |
+| wake_rail_max (our own) | at most 1.32 V | 1.3186 | 1.2880 | 1.2784 | met, 1.4 mV to spare at tt |
 | wake_data_off (our own) | 0 us | 0 | 0 | 0 | met |
-| clamp_cold_settle (our own) | at least 1.20 V | 1.203 | 1.171 | 1.19971 | open: missed at ss_cold and ff_hot |
-| lv_stress (our own) | at most 1.65 V | 2.755 | 2.783 | 2.618 | open, three attempts recorded |
-| limiter_idle_mismatch (our own) | at most 3 uA | 0.024 to 1928 (tt, 20 dies at -40 and 85 C) | | | open: over in 10 runs of 20 dies at two temperatures |
-| limiter_clamp_mismatch (our own) | at least 1.5 mA | 0.029 to 2385 uA (tt, 20 dies at -40 and 85 C) | | | open: under in 15 runs of 20 dies at two temperatures |
+| limiter_knee (our own) | 1.20 to 1.30 V | 1.265 | 1.250 | 1.219 | met |
+| limiter_window_low, _idle, _clamp (our own) | at most 1 uA at 1.0 V, at most 3 uA at 1.2 V, at least 1.5 mA at 1.3 V | 0.024, 0.035, 2111 | 0.013, 0.019, 1858 | 0.058, 0.68, 2323 | met |
+| limiter_idle_low_tt, limiter_idle_tt (our own) | at most 0.5 uA | 0.024, 0.035 | | | met |
+| limiter_idle_mismatch (our own) | at most 3 uA | 0.024 to 1928 (tt, 20 dies at -40 and 85 C) | | | open: over in 10 of the 40 runs |
+| limiter_clamp_mismatch (our own) | at least 1.5 mA | 0.029 to 2385 uA (tt, 20 dies at -40 and 85 C) | | | open: under in 15 of the 40 runs |
+| limiter_knee_mismatch (our own) | 1.20 to 1.30 V at 3 sigma | 1.061 to 1.414 (-40 C), 1.074 to 1.480 (85 C) | | | open |
+| limiter_settle (our own) | at most 2 mV | no figure | no figure | no figure | open: the first cut's rail still moves 2 us after the step |
+| limiter_rise_shunt (our own) | at most 1 uA | 0.0100 | 0.0014 (no figure at -12 dBm) | 23.2 | open: missed at ff_hot, and at ss_cold the rail at -12 dBm stops at 1.07 V |
+| lv_stress, lv_stress_vds (our own) | at most 1.65 V and 1.5 V | 1.274, 1.199 | 1.237, 1.172 | 1.224, 1.176 | met |
+| lv_stress_fast, lv_stress_vds_fast (our own) | at most 1.65 V and 1.5 V | 1.227, 1.120 | 1.233, 1.273 | 1.181, 1.078 | met |
+| lv_stress_normal, lv_stress_vds_normal (our own) | at most 1.65 V and 1.5 V | 1.320, 1.320 | 1.320, 1.320 | 1.319, 1.320 | met |
+| hv_stress (our own) | at most 3.3 V | 2.976 | 2.870 | 3.017 | met |
+| clamp_cold_settle (our own) | at least 1.20 V | 1.042 | 1.063 | 1.045 | open |
+| clamp_gap (our own) | at least 1.00 V | 0.863 | 0.803 | 0.835 | open |
+| clamp_fast (our own) | at most 1.32 V | no figure | no figure | no figure | open: the 10 pF cold start still rises in the run's last 0.5 us |
 | demod_stop, demod_stop_carrier (our own) | 0 us | 0 | 0 | 0 | met |
 | demod_idle (our own) | 0 us | 0 | 0 | 0 | met |
-| demod_idle_mismatch (our own) | 0 us | 0 for 20 dies at -40 and 85 C (tt, `signoff sim` on 69dbd32) | | | met |
-| core_rail (rectifier_core, our own) | at least 1.0 V | 1.198 | 1.211 | 1.177 | met on the extracted core |
+| demod_idle_mismatch (our own) | 0 us | 0 for 20 dies at -40 and 85 C (tt) | | | met |
+| well_current_sens, well_current_high (our own) | reported | | | 0.0054, 3.16 uA | reported |
+| pmos_drain_over_well (our own) | reported | | | 0.885 V | reported |
+| core_rail (rectifier_core, our own) | at least 1.0 V | 1.100 | 1.092 | 1.114 | met on the extracted core |
 
-iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.105, 1.106 and 1.040 V (tt, ss_cold, ff_hot), at least 140 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
+iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.108, 1.110 and 1.043 V (tt, ss_cold, ff_hot), at least 143 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
 
-The limiter is still the first cut's. Its cell takes tens of microseconds to follow the rail, so the clamp bench's settled run lasts 40 us and the sens run steps down from -13.5 dBm, below the rail where the limiter moves. clamp_cold_settle and pce at ff_hot still have no passing figure, pce at tt gives none since its levels are carried on their own slopes alone, and the single HBT instances and small mirror spread its trip point under mismatch. A repaired limiter met the mismatch rows, clamp and stab, but turned its shunt on while the rail rose. The design notes record it and twelve more arrangements that did not meet the rise, the knee's phase margin and the overshoot together.
+The rectifier's switches are thick oxide and every device stays within its rating in every mode of the clamp bench. The limiter is still the first cut's: its cell takes tens of microseconds to follow the rail, so it misses its settling, gap, cold-start and rise rows, and its two HBT instances and small mirror spread its trip point under mismatch. A repaired and a rebuilt limiter are recorded in the design notes with the arrangements that did not meet every row together.
 
 ## Layout
 
@@ -84,7 +98,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from xschem and trim_sar for Icarus and Verilator, then the wake bench at tt, printing the recovered bits and pgood (about 30 CPU-minutes) |
+| `make` | netlists from xschem and trim_sar for Icarus and Verilator, then the wake bench at tt, printing the recovered bits and pgood (about 50 minutes on one core) |
 | `make layout` | rectifier_core's GDS from layout/rectifier_core.tcl (Magic, with q_ptat and the limiter's resistors from the kit's KLayout PCells), the schematic that LVS compares, and the extracted netlist with the wells' capacitance (`signoff extract` and heron_wake/wells.py) |
 | `make layout-png` | doc/rectifier_core.png from the built GDS (doc/layout_png.py) |
 | `make test` | pytest on the Python measurements, then `signoff run` on every configuration in signoff/ |
@@ -95,24 +109,26 @@ While designing, one bench at one corner is run with `signoff sim signoff/heron_
 
 ## Benches
 
-Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit f3e19fe, taken from its run folders' file times. Eight runs shared the eight cores for most of it, with nothing else on the machine. The plan's figure is its CPU time a run; the benches marked as our own have none.
+Each run is single-threaded. The times below are wall times of each run in the `.ci/run` of commit f0e2c47, taken from its run folders' file times. Eight runs shared the eight cores for most of it, with nothing else on the machine but short pytest runs. The plan's figure is its CPU time a run; the benches marked as our own have none.
 
 | Bench | Runs | Longest run | All runs | Plan, a run |
 |---|---|---|---|---|
-| sens | 3 | 8.2 min | 23.1 min | 5 min |
-| pce | 3 | 17.5 min | 51.2 min | 15 min |
-| clamp | 3 | 16.7 min | 49.3 min | 3 min |
-| trim (command) | 63 | 23 s | 19.8 min | 15 s |
-| wake | 3 | 35.2 min | 104.3 min | 15 min |
-| iq | 1 | 14 s | 14 s | 1 min |
-| stab | 6 | 1 s | 5 s | 10 s |
-| start | 12 | 10 s | 1.0 min | 1 min |
-| limdc (our own) | 40 | 1 s | 8 s | |
-| demod_stop (our own) | 3 | 1.3 min | 3.7 min | |
-| demod_idle (our own) | 23 | 3 s | 43 s | |
-| core_rail (rectifier_core, our own) | 3 | 25 s | 1.2 min | |
+| wake | 3 | 68.1 min | 193.4 min | 15 min |
+| pce | 3 | 55.2 min | 165.0 min | 15 min |
+| clamp | 9 | 21.4 min | 86.7 min | 3 min |
+| rise (our own) | 6 | 15.7 min | 71.7 min | |
+| sens | 3 | 15.2 min | 40.6 min | 5 min |
+| well (our own) | 1 | 10.7 min | 10.7 min | |
+| settle (our own) | 6 | 10.5 min | 50.7 min | |
+| demod_stop (our own) | 3 | 3.1 min | 8.2 min | |
+| iq | 1 | 0.5 min | 0.5 min | 1 min |
+| start | 12 | 0.3 min | 1.8 min | 1 min |
+| demod_idle (our own) | 43 | 0.1 min | 2.4 min | |
+| stab | 6 | under 0.1 min | 0.2 min | 10 s |
+| limdc (our own) | 43 | under 0.1 min | 0.2 min | |
+| trim (command) | 63 | not read | not read | 15 s |
 
-The `.ci/run` took 3,207 s (53.5 minutes) wall: 3,134 s for heron_wake's benches, 18 s for the planted fault, about half a minute for rectifier_core's checks and bench, and about 255 CPU-minutes in all. The whole run is bounded by the wake runs, which started 17 minutes in because signoff starts runs in the order of the rows, after those of sens, pce, clamp and trim. CI misses its aim of 30 minutes wall with the longest run under 20. The plan's times for wake are off by more than two, clamp's by more than five since its settled run grew to 40 us, and those for sens, pce and trim by 1.2 to 1.6. ci_time and wake_run_time in signoff/pending carry this.
+The trim searches run inside one command folder for each case, whose file times do not give a run's length, so they are not in the sums. The benches listed give 632 run-minutes. The `.ci/run` took 5,722 s (95.4 minutes) wall, of which heron_wake's spec check took 5,604 s. The wake runs started first and took 61.5 to 68.1 minutes with seven other runs on the machine, against 48.4 minutes for one at tt with three to six others; pce took up to 55 minutes. CI misses its aim of 30 minutes wall with the longest run under 20, and the thick-oxide rectifier made wake and pce slower than the 35 and 17.5 minutes of the `.ci/run` of f3e19fe. ci_time and wake_run_time in signoff/pending carry this.
 
 ## Departures and open items
 
