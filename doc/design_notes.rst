@@ -294,7 +294,7 @@ layout/rectifier_core.tcl draws the core in Magic (`make layout`): the rectifier
 Whole circuit
 -------------
 
-- **Sign-off on the thick-oxide rectifier.** The `.ci/run` of f0e2c47, in a clean clone with the shared documents beside it and an empty HOME, took 95.4 minutes wall and ended SIGNOFF FAIL for heron_wake and SIGNOFF PASS for rectifier_core. Every failed row but one was on the pending list. limiter_rise_shunt, which earlier runs at tt alone had met, drew 23.2 uA at -8 dBm at ff_hot, and at ss_cold the rail at -12 dBm stopped at 1.07 V within the 20 us run, so rise gave no figure there. It is now pending with those figures. The README's results table and bench times come from that run.
+- **Sign-off on the thick-oxide rectifier.** The `.ci/run` of f0e2c47, in a clean clone with the shared documents beside it and an empty HOME, took 95.4 minutes wall and ended SIGNOFF FAIL for heron_wake and SIGNOFF PASS for rectifier_core. Every failed row but one was on the pending list. limiter_rise_shunt, which earlier runs at tt alone had met, drew 23.2 uA at -8 dBm at ff_hot, and at ss_cold the rail at -12 dBm stopped at 1.07 V within the 20 us run, so rise gave no figure there. It is now pending with those figures. The `.ci/run` of 419058a, which differs from f0e2c47 in signoff/pending alone, took 92.7 minutes wall, gave the same values for every row, caught both planted faults, and ended SIGNOFF OPEN for heron_wake and SIGNOFF PASS for rectifier_core. The README's results table and bench times come from the run of f0e2c47.
 - **Wake run far too slow.** With gear at reltol 1e-4, the first microsecond of the whole circuit took 192 s of CPU (39,280 accepted and 20,757 rejected steps), and power_good with its 152 rhigh units carried over half of the load time. The wake bench now integrates with the trapezoidal method at reltol 1e-3 and steps of at most 70 ps, which took no rejected step and kept the charging rail within 2% of the gear result, and the rhigh runs between power_good's taps are single instances whose lengths carry the inner heads (the tap ratios moved by less than 0.002% in a DC check at 25 C).
 - **Decoder blind to glitches.** The Manchester decoder read data at one instant a chip, so data that chattered high for 300 ns inside every off chip still decoded as 10110010 with no error. A chip now needs its level at every time step from 0.3 to 0.95 of its length, which leaves room for the comparator's 200 ns, and the chattering waveform is a test case (eight bit errors).
 - **Short pgood drops lost.** The wake deck wrote its waveforms on a 10 ns grid, so a 6 ns drop of pgood could fall between two points and read as 0 us low. The deck now writes every time step, and a 6 ns drop is a test case.

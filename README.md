@@ -31,7 +31,7 @@ Every leaf schematic is its own source and carries the reason for each size besi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit f0e2c47 in a clean clone on 2026-12-25, except core_rail, which comes from the extracted core. That run ended SIGNOFF FAIL for heron_wake, because limiter_rise_shunt, a row of our own, had no entry in signoff/pending; the entry was added in 419058a, whose `.ci/run` is named in the design notes. rectifier_core ended SIGNOFF PASS. The specification binds the rectifier's rows on extracted transistors, and heron_wake's benches still simulate the core's schematic, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused what it read; such a row fails and stands in signoff/pending with its reason.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads), from the `.ci/run` of commit f0e2c47 in a clean clone on 2026-12-25, except core_rail, which comes from the extracted core. That run ended SIGNOFF FAIL for heron_wake, because limiter_rise_shunt, a row of our own, had no entry in signoff/pending; the entry was added in 419058a, whose `.ci/run` gave the same values and ended SIGNOFF OPEN for heron_wake, in 92.7 minutes wall. rectifier_core ended SIGNOFF PASS. The specification binds the rectifier's rows on extracted transistors, and heron_wake's benches still simulate the core's schematic, so those rows stay open in signoff/pending under rectifier_core_layout even where their schematic figures meet the limits. Where a row sweeps conditions inside a corner, the worst value of that corner is given. "No figure" means the bench ran and its measurement refused what it read; such a row fails and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
