@@ -120,7 +120,7 @@ A second review read the first cut's netlists, benches, logs and measurement cod
    * - R-9
      - pce read the levels near its upper crossing 0.5 us after each step, while the limiter took tens of microseconds to settle.
      - pce_range read on a moving limiter
-     - Run once outside CI. Levels held 40 us at tt on the first cut's limiter give a range of 7.97 dB against the stepped run's 7.62 dB. CI keeps the stepped, shorter reading, because holding the levels near the crossing at every corner would cost over 20 CPU-minutes a run. At ff_hot pce still finds the rail creeping at -12 dBm and gives no figure.
+     - Run once outside CI. Levels held 40 us at tt on the first cut's limiter and the former thin-oxide switches give a range of 7.97 dB against the stepped run's 7.62 dB. CI keeps the stepped, shorter reading, because holding the levels near the crossing at every corner would cost over 20 CPU-minutes a run. At ff_hot pce still finds the rail creeping at -12 dBm and gives no figure.
      - pce at every corner; pce_upper_settled in the pending list
    * - R-10
      - sens carried a level up to 0.2 V toward its settled rail.
@@ -264,6 +264,11 @@ The first cut was reviewed again once its benches ran. Each line below is a case
      - limiter_pm read at a false point
      - The limiter's HBTs have selft = 0, the deck goes straight to gmin stepping (noopiter), and stab.py refuses a point whose rail lies outside 1.1 to 1.4 V or whose sense sits more than 1 mV from the rail.
      - pytest cases in tests/test_stab.py, among them the point printed at ss_passive_bcs; limiter_pm met at every corner (design notes, Crossings)
+   * - T-16
+     - A few microseconds of +5 dBm carrier leave the shunt on through a two-chip gap, and the rail can fall below the falling threshold.
+     - drops pgood
+     - Open. Readers hold the carrier 25 us before the first gap.
+     - clamp_gap (pending)
 
 Review checks
 -------------

@@ -38,7 +38,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | sensitivity | at most -12 dBm | -13.63 | -13.33 | -13.41 | met on the schematic; open until the extracted core is in the benches |
 | sensitivity_stretch | at most -14 dBm | -13.63 | -13.33 | -13.41 | missed (stretch): the thick-oxide switches cost about 0.8 dB |
 | pce_peak | at least 45% | no figure | no figure | no figure | open: pce refuses its lowest levels, where the blocks' current lies near zero or steps, and its upper levels, where the first cut's limiter has not settled (signoff/pending) |
-| pce_range | at least 5 dB | no figure | no figure | no figure | open, as pce_peak |
+| pce_range | at least 5 dB | no figure | no figure | no figure | missed at tt (settled levels); pce gives no figure |
 | pce_range_stretch | at least 8 dB | no figure | no figure | no figure | open (stretch) |
 | clamp | at most 1.32 V | 1.199 | 1.172 | 1.176 | met: the highest rail over the +5 dBm cold start, the pattern and the carrier's return |
 | pg_threshold | 0.9215 to 0.9785 V | 0.9453 | 0.9449 | 0.9463 | met |
@@ -82,7 +82,9 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | pmos_drain_over_well (our own) | reported | | | 0.885 V | reported |
 | core_rail (rectifier_core, our own) | at least 1.0 V | 1.100 | 1.092 | 1.114 | met on the extracted core |
 
-iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.108, 1.110 and 1.043 V (tt, ss_cold, ff_hot), at least 143 mV above the highest falling threshold of 0.900 V. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
+The wake runs recovered 10110010 at every corner, and the lowest rail during the pattern was 1.108, 1.110 and 1.043 V (tt, ss_cold, ff_hot), at least 143 mV above the highest falling threshold of 0.900 V. The reader holds its carrier for at least 25 us before the first gap, as the wake bench does. After a carrier of a few microseconds at +5 dBm the rail can fall below the falling threshold in a two-chip gap, and pgood drops.
+
+iq splits into 0.035 uA for the rectifier and limiter, 0.195 uA for the bias, 0.252 uA for power_good, 0.323 uA for the demodulator and 0.004 uA for the rest (the logic, the pull-downs and the output loads). The bias takes twice the plan's 0.1 uA, and the total stays within the plan's 1.05 uA. The planted fault (tests/faults/hysteresis_on_hold.patch, whose hysteresis NAND takes hold where it needs hold_b) was caught by pg_hysteresis. The planted logic fault (tests/faults/sar_keep_inverted.patch, which drops the bit under trial where it must keep it) failed 4291 of logic_bench's checks in signoff's faulted copy, against none on the clean RTL.
 
 The rectifier's switches are thick oxide and every device stays within its rating in every mode of the clamp bench. The limiter is still the first cut's: its cell takes tens of microseconds to follow the rail, so it misses its settling, gap, cold-start and rise rows, and its two HBT instances and small mirror spread its trip point under mismatch. A repaired and a rebuilt limiter are recorded in the design notes with the arrangements that did not meet every row together.
 
