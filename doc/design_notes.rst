@@ -70,7 +70,7 @@ The switches are now thick oxide at their rated lengths (sg13_hv_nmos 4u/0.6u, s
 - **Network for the kept rectifier.** At its 1.0 V point the pins take about 72 kOhm with 36.7 fF at tt, 39.1 fF at ss_cold and 35.3 fF at ff_hot. A network designed for tt alone would cost 0.36 dB at ss_cold, so it is designed for 38.0 fF of pins (472 nH, 27.8 fF on the board), which costs 0.11 dB at tt, 0.08 dB at ss_cold and 0.43 dB at ff_hot against a network designed for each corner (heron_wake.network).
 - **Floating gates at the start of sens.** With the thick-oxide switches the sens deck's operating point failed at ss_cold (at the limiter's HBT), and at tt the gates started wherever leakage put them, the rail fell from 1.08 to 0.89 V during the first level, and the levels were read unsettled (no figure). The deck now starts the PMOS gates on the rail and the NMOS gates on vss, with starting guesses for the switch nodes and the feedback stacks. Its levels now run from -13 dBm down in 0.4 dB steps, where the kept rectifier crosses 1.0 V. From -12.5 dBm the top level settled near 1.23 V at tt, 54 mV beyond its last window, and with 0.5 dB steps from -13 dBm the lowest level at ss_cold lagged its settled rail by 42 mV. sens carries at most 40 mV and gave no figure in either case.
 - **Sensitivity of the kept rectifier.** `signoff sim signoff/heron_wake.toml sens` on the schematic reads -13.628 dBm at tt, -13.332 dBm at ss_cold and -13.408 dBm at ff_hot, with the pins at 75.8, 83.7 and 66.3 kOhm and 36.2, 37.9 and 35.1 fF. Every corner holds -12.5 dBm with 0.83 dB to spare, which is the room left for extraction. The -14 dBm stretch is missed by 0.37 to 0.67 dB, where the thin-oxide switches had met it (-14.38, -14.42 and -14.23 dBm).
-- **Efficiency of the kept rectifier.** pce at tt (schematic) reads a peak PCE of 63.50% against 73.26% with the thin-oxide switches, a rectifier efficiency of up to 74.1%, and a range of 5.97 dB (-21.19 to -15.21 dBm into the pins, rails of 0.623 and 1.236 V) against 7.62 dB. The 5.97 dB was read on unsettled upper levels and is no settled range. The first cut's limiter is still unwinding at those levels, and the later pce run at tt on 052173e (below) read 2.13 to 2.17 uA in it at -12.25 dBm, against 0.035 uA at 1.20 V in DC (limdc at tt, the .ci/run of f0e2c47). That current lowers the peak and with it the 80% line, so the band looks wider than it is. The range loses most at its lower end, where the thick-oxide thresholds need more drive. At ff_hot pce now gives a figure: 60.45% and 6.23 dB (-21.49 to -15.26 dBm into the pins, rails of 0.589 and 1.200 V).
+- **Efficiency of the kept rectifier.** pce at tt (schematic) reads a peak PCE of 63.50% against 73.26% with the thin-oxide switches, a rectifier efficiency of up to 74.1%, and a range of 5.97 dB (-21.19 to -15.21 dBm into the pins, rails of 0.623 and 1.236 V) against 7.62 dB. The 5.97 dB was read on unsettled upper levels, where the first cut's limiter is still unwinding (next note), and is no settled range. The limiter's current there lowers the peak and with it the 80% line, so the band looks wider than it is. The range loses most at its lower end, where the thick-oxide thresholds need more drive. At ff_hot pce now gives a figure: 60.45% and 6.23 dB (-21.49 to -15.26 dBm into the pins, rails of 0.589 and 1.200 V).
 - **pce and wake at tt on the present benches.** The pce figures above came from pce before its settle step was tightened (T-10 in the review table). pce at tt on 052173e (schematic, 40.5 minutes wall) gave no figure. It refused the table at -22 dBm, where the blocks' current lies near zero and moved from -28.9 to -26.2 nA between the windows, more than the 10% that pce allows; at -17 and -16 dBm it moves by 12% as well, because it follows the rising rail; and at -12.25 dBm the rail moved only 0.2 mV while the first cut's limiter drew 2.13 to 2.17 uA at 1.153 V, still unwinding. A level's blocks' current is now held to a share of itself, which means nothing where that current passes through zero, and a floor set by the rectifier's current, with its tests, is the next change to pce.py. No figure follows from it while the upper levels stay unsettled. wake at tt on 052173e recovered every bit, pgood did not fall once it had risen, the rail at 1.094 V when pgood rose at 5.57 us, at least 1.1075 V through the pattern and at most 1.3186 V, 1.4 mV under the wake_rail_max limit. The run took 48.4 minutes wall with three to six other runs on the eight cores, against 30 to 35 minutes with the thin-oxide switches.
 - **pce's operating point at ss_cold.** pce at ss_cold failed its operating point on the thick-oxide rectifier (no power into the pins at -22 dBm). The deck now starts the gates off with the same guesses as sens, and its operating point then converged at ss_cold (checked on the first timepoints only). The whole pce run at ss_cold was not repeated with it.
 - **Operating points of the other benches.** With no carrier the thick-oxide switches leave their gates, the switch nodes and the feedback stacks floating, and the operating point failed at the limiter's HBT in stab at ss_cold and in demod_idle at ff_hot. stab now has starting guesses for those nodes with both switches off. It then converged at every corner, but at ss_cold the knee's point (22 uA fed) landed where the loop gain is 0.0084, so the knee gave no margin there. Printing the limiter's nodes in a copy of that run showed why: ngspice had reported NaN in the HBTs' self-heating, and the point it kept had the rail at 2.20 V, the cell off and both collectors near 0.21 V, a state with the bases 2.2 V above the emitters. Raising gmin and source steps to 100 each made the operating point fail at every current. The limiter's two HBTs now have selft = 0. By the kit's model their thermal resistance is 11 kK/W for one emitter and its time constant about 5 ns, so at the cell's few nanowatts the thermal node moves the junction by well under 1 mK, and the schematic says so beside them. The knee's point at ss_cold then lands at 1.2508 V with 8.7 uA in the shunt, and stab reads at least 61.9, 59.6 and 57.9 degrees over all three currents and both loads (ss_cold, tt, ff_hot, `signoff sim` on c276e92, schematic). demod_idle starts the gates off and has the same guesses and 1 TOhm from every node, and reads 0 us at every corner. start (at most 1.71 us, bias at least 23.4 nA), iq (0.809 uA, of which 0.035 uA is the core) and demod_stop (0 us at every corner) need no change.

@@ -265,9 +265,9 @@ The first cut was reviewed again once its benches ran. Each line below is a case
      - The limiter's HBTs have selft = 0, the deck goes straight to gmin stepping (noopiter), and stab.py refuses a point whose rail lies outside 1.1 to 1.4 V or whose sense sits more than 1 mV from the rail.
      - pytest cases in tests/test_stab.py, among them the point printed at ss_passive_bcs; limiter_pm met at every corner (design notes, Crossings)
    * - T-16
-     - A few microseconds of +5 dBm carrier leave the shunt on through a two-chip gap, and the rail can fall below the falling threshold.
+     - A brief +5 dBm carrier leaves the shunt on through a two-chip gap, and the rail can fall below the falling threshold.
      - drops pgood
-     - Open. Readers hold the carrier 25 us before the first gap.
+     - Open. Readers hold the carrier at least 25 us before the first gap.
      - clamp_gap (pending)
 
 Review checks
